@@ -1,0 +1,29 @@
+novrip chop bench: power-up with the bridge balanced, ripple loop on, then a slow 5 mV bridge step
+* the schedule below is read by measure/chop.py
+.param tramp=10u
+.param t_final=1.2m t_step=1.4m t_step_end=1.5m t_gain=1.6m t_stop=2.0m
+.param vstep=5m
+.include netlist/novrip.spice
+.include benches/harness.inc
+
+* supply and the bridge's own source, both ramped
+vdd vdd 0 pwl(0 0 {tramp} {vdd})
+vbridge br 0 pwl(0 0 {tramp} {vdd})
+
+* half the bridge step in series with each arm
+vsigp inp bp pwl(0 0 {t_step} 0 {t_step_end} {vstep/2})
+vsign bn inn pwl(0 0 {t_step} 0 {t_step_end} {vstep/2})
+
+* ripple loop on, DAC off
+xdut vdd 0 inp inn outp outn ph1 ph2 vdd 0 0 0 0 0 0 0 0 0 0 novrip
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(inp) v(inn)
+tran 20n 2.0m 0 100n
+let vod = v(outp) - v(outn)
+let vid = v(inp) - v(inn)
+wrdata chop.txt vod vid
+.endc
+.end

@@ -1,0 +1,26 @@
+novrip start-up bench: whole circuit with the clock running, supply ramp of tramp from 0 V
+.param tramp=1m
+.include netlist/novrip.spice
+.include benches/harness.inc
+
+* supply and the bridge's own source, both ramped
+vdd vdd 0 pwl(0 0 {tramp} {vdd})
+vbridge br 0 pwl(0 0 {tramp} {vdd})
+vsigp inp bp 0
+vsign bn inn 0
+
+* ripple loop on, DAC off
+xdut vdd 0 inp inn outp outn ph1 ph2 vdd 0 0 0 0 0 0 0 0 0 0 novrip
+
+* long enough for the slow ramp and 0.4 ms after it
+.tran 20n 1.4m 0 100n
+.control
+set wr_singlescale
+set wr_vecnames
+save i(vdd) v(outp) v(outn)
+run
+let idd = -i(vdd)
+let vcm = (v(outp) + v(outn)) / 2
+wrdata startup.txt idd vcm
+.endc
+.end

@@ -1,0 +1,63 @@
+"""Chop bench figures: gain, offset and ripple referred to the input, settling time."""
+
+import math
+import os
+import sys
+
+from measure.deck import deck_params, print_figure, run_dir
+from measure.waveform import MeasureError, mean_over, period_series, read_table, settling_time, tone_amplitude
+
+PERIOD = 20e-6
+SETTLE_TOLERANCE = 2e-6
+
+
+def chop_figures(t, vod, vid, schedule):
+    """Figures of one chop run, all referred to the input by the gain measured in the same run."""
+    final = (schedule["t_final"], schedule["t_step"])
+    after = (schedule["t_gain"], schedule["t_stop"])
+
+    out_before = mean_over(t, vod, *final)
+    out_after = mean_over(t, vod, *after)
+    in_before = mean_over(t, vid, *final)
+    in_after = mean_over(t, vid, *after)
+    if in_after - in_before == 0:
+        raise MeasureError("the bridge step did not reach the input")
+    gain = (out_after - out_before) / (in_after - in_before)
+    if gain <= 0:
+        raise MeasureError(f"gain of {gain:.4g} is not positive")
+
+    # offset is the output at a balanced bridge over whole periods
+    offset = out_before / gain
+    ripple = tone_amplitude(t, vod, 1 / PERIOD, *final) / gain
+
+    ends, means, amplitudes = period_series(t, vod, PERIOD, 0.0, final[1])
+    settle = settling_time(
+        ends,
+        [means / gain, amplitudes / gain],
+        [offset, ripple],
+        SETTLE_TOLERANCE,
+    )
+    return {
+        "gain_db": 20 * math.log10(gain),
+        "offset_uv": abs(offset) * 1e6,
+        "offset_signed_uv": offset * 1e6,
+        "ripple_uv": ripple * 1e6,
+        "settle_ms": settle * 1e3,
+    }
+
+
+def main():
+    folder = run_dir()
+    schedule = deck_params(os.path.join(folder, "run.sp"), ["t_final", "t_step", "t_gain", "t_stop"])
+    table = read_table(os.path.join(folder, "chop.txt"), ["vod", "vid"])
+    figures = chop_figures(table["scale"], table["vod"], table["vid"], schedule)
+    for name, value in figures.items():
+        print_figure(name, value)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        print(f"chop: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,61 @@
+"""Loop-gain figures from broken-loop .ac data: unity-gain frequency and phase margin."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+from measure.deck import print_figure, run_dir
+from measure.waveform import MeasureError, read_table
+
+
+def phase_margin(freq, real, imag):
+    """Unity-gain frequency and phase margin of a loop gain T = -v(return)/v(inject).
+
+    T must be large and near 0 degrees at the lowest frequency (negative feedback).
+    """
+    gain = np.asarray(real) + 1j * np.asarray(imag)
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise MeasureError(f"loop gain {magnitude[0]:.3g} at {freq[0]:.3g} Hz is not above 1")
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if abs(phase[0]) > 45:
+        raise MeasureError(f"loop phase {phase[0]:.1f} deg at the lowest frequency: not negative feedback")
+    below = np.nonzero(magnitude < 1)[0]
+    if len(below) == 0:
+        raise MeasureError("the loop gain never falls below 1")
+    index = below[0]
+    # log-linear interpolation of the crossing
+    low, high = index - 1, index
+    share = math.log(magnitude[low]) / (math.log(magnitude[low]) - math.log(magnitude[high]))
+    crossing = math.exp(math.log(freq[low]) + share * (math.log(freq[high]) - math.log(freq[low])))
+    phase_at = phase[low] + share * (phase[high] - phase[low])
+    return crossing, 180.0 + phase_at
+
+
+def worst_margin(results):
+    """The lowest phase margin of several (name, crossing, margin) results."""
+    if not results:
+        raise MeasureError("no loop was measured")
+    return min(results, key=lambda result: result[2])
+
+
+def main(files):
+    folder = run_dir()
+    results = []
+    for name in files:
+        table = read_table(os.path.join(folder, f"{name}.txt"), ["re", "im"])
+        crossing, margin = phase_margin(table["scale"], table["re"], table["im"])
+        print_figure(f"{name}_fu_khz", crossing / 1e3)
+        print_figure(f"{name}_pm_deg", margin)
+        results.append((name, crossing, margin))
+    print_figure("pm_deg", worst_margin(results)[2])
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:])
+    except MeasureError as error:
+        print(f"loop: {error}", file=sys.stderr)
+        sys.exit(1)
