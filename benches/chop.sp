@@ -4,7 +4,8 @@ novrip chop bench: power-up with the bridge balanced, ripple loop on, then a slo
 .param t_final=1.2m t_step=1.4m t_step_end=1.5m t_gain=1.6m t_stop=2.0m
 .param vstep=5m
 .include netlist/novrip.spice
-.include benches/harness.inc
+.include benches/bridge_load.inc
+.include benches/clocks.inc
 
 * supply and the bridge's own source, both ramped
 vdd vdd 0 pwl(0 0 {tramp} {vdd})

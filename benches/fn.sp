@@ -4,7 +4,8 @@ novrip function bench: full-scale 1 kHz bridge signal through the whole circuit 
 .param t_signal=0.5m t_measure=1.0m t_stop=2.0m
 .param amplitude=10m
 .include netlist/novrip.spice
-.include benches/harness.inc
+.include benches/bridge_load.inc
+.include benches/clocks.inc
 
 * supply and the bridge's own source, both ramped
 vdd vdd 0 pwl(0 0 {tramp} {vdd})

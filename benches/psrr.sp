@@ -2,7 +2,8 @@ novrip PSRR bench: offset before and after a slow 100 mV supply step, bridge exc
 .param tramp=10u
 .param t_sup=1.0m t_sup_end=1.05m dvdd=0.1
 .include netlist/novrip.spice
-.include benches/harness.inc
+.include benches/bridge_load.inc
+.include benches/clocks.inc
 
 * one supply for the amplifier and the bridge, stepped after settling
 vdd vdd 0 pwl(0 0 {tramp} {vdd} {t_sup} {vdd} {t_sup_end} {vdd+dvdd})

@@ -1,7 +1,8 @@
 novrip start-up bench: whole circuit with the clock running, supply ramp of tramp from 0 V
 .param tramp=1m
 .include netlist/novrip.spice
-.include benches/harness.inc
+.include benches/bridge_load.inc
+.include benches/clocks.inc
 
 * supply and the bridge's own source, both ramped
 vdd vdd 0 pwl(0 0 {tramp} {vdd})

@@ -1,7 +1,8 @@
 novrip supply bench: current into the vdd pin alone, averaged over ten chopping periods after start-up
 .param tramp=10u
 .include netlist/novrip.spice
-.include benches/harness.inc
+.include benches/bridge_load.inc
+.include benches/clocks.inc
 
 * supply and the bridge's own source, both ramped
 vdd vdd 0 pwl(0 0 {tramp} {vdd})

@@ -13,24 +13,29 @@ from measure.waveform import MeasureError, read_table
 def phase_margin(freq, real, imag):
     """Unity-gain frequency and phase margin of a loop gain T = -v(return)/v(inject).
 
-    T must be large and near 0 degrees at the lowest frequency (negative feedback).
+    The sign is judged where |T| peaks, which is the lowest frequency for an
+    integrating loop and mid-band for a capacitively coupled one: there T must
+    exceed 1 and lie within 45 degrees of 0 (negative feedback). The margin is
+    read at the first crossing of 1 above the peak, with the phase unwrapped
+    from the peak.
     """
     gain = np.asarray(real) + 1j * np.asarray(imag)
     magnitude = np.abs(gain)
-    if magnitude[0] <= 1:
-        raise MeasureError(f"loop gain {magnitude[0]:.3g} at {freq[0]:.3g} Hz is not above 1")
-    phase = np.degrees(np.unwrap(np.angle(gain)))
+    peak = int(np.argmax(magnitude))
+    if magnitude[peak] <= 1:
+        raise MeasureError(f"loop gain peaks at {magnitude[peak]:.3g}, not above 1")
+    phase = np.degrees(np.unwrap(np.angle(gain[peak:])))
     if abs(phase[0]) > 45:
-        raise MeasureError(f"loop phase {phase[0]:.1f} deg at the lowest frequency: not negative feedback")
-    below = np.nonzero(magnitude < 1)[0]
+        raise MeasureError(f"loop phase {phase[0]:.1f} deg at the gain peak ({freq[peak]:.3g} Hz): not negative feedback")
+    below = np.nonzero(magnitude[peak:] < 1)[0]
     if len(below) == 0:
         raise MeasureError("the loop gain never falls below 1")
-    index = below[0]
+    index = peak + below[0]
     # log-linear interpolation of the crossing
     low, high = index - 1, index
     share = math.log(magnitude[low]) / (math.log(magnitude[low]) - math.log(magnitude[high]))
     crossing = math.exp(math.log(freq[low]) + share * (math.log(freq[high]) - math.log(freq[low])))
-    phase_at = phase[low] + share * (phase[high] - phase[low])
+    phase_at = phase[low - peak] + share * (phase[high - peak] - phase[low - peak])
     return crossing, 180.0 + phase_at
 
 

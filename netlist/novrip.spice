@@ -4,7 +4,7 @@
 
 * clocks and bias
 xclk ph1 ph2 c1 c1b c2 c2b d db vdd vss clock_driver
-xbias nbias_gm nbias_fc pcas ncas pbias_out nbias_cmfb nbias_rrl bias_ok vdd vss bias
+xbias nbias_gm nbias_fc nbias_cmfb ncas pcas pbias_out nbias_rrl bias_ok vdd vss bias
 
 * first stage
 xgm1 inp inn fp fn c1 c1b c2 c2b nbias_gm vdd vss transconductor

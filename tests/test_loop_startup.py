@@ -76,3 +76,15 @@ def test_start_time_refuses_a_dead_circuit():
     t, current, cm, t_ramp, t_stop = startup_record(0.0, 0.0)
     with pytest.raises(MeasureError):
         start_time(t, 0 * current, cm, t_ramp, t_stop)
+
+
+def test_band_pass_loop_is_judged_at_its_peak():
+    # capacitive coupling: 60 dB between 10 Hz and 1 kHz, then one pole to 1 MHz and a second at 10 MHz
+    freq = np.logspace(-3, 9, 1201)
+    s = 1j * freq
+    gain = 1e3 * (s / 10.0) / (1 + s / 10.0) / (1 + s / 1e3) / (1 + s / 1e7)
+    crossing, margin = phase_margin(freq, gain.real, gain.imag)
+    assert crossing == pytest.approx(1e6, rel=0.05)
+    assert margin == pytest.approx(90 - np.degrees(np.arctan(0.1)), abs=1.0)
+    # the low-frequency side, where |T| is below 1 with a leading phase, does not count
+    assert abs(gain[0]) < 1

@@ -1,0 +1,9 @@
+* novrip bench fixture: chopping phases
+
+* 50 kHz with 50 ns gaps and 5 ns edges, swinging to the ramping supply through 1 kOhm
+vph1 ph1u 0 pulse(0 1 0 5n 5n 9.945u 20u)
+vph2 ph2u 0 pulse(0 1 10u 5n 5n 9.945u 20u)
+bph1 ph1s 0 v=v(ph1u)*v(vdd)
+bph2 ph2s 0 v=v(ph2u)*v(vdd)
+rph1 ph1s ph1 1k
+rph2 ph2s ph2 1k
