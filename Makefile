@@ -1,10 +1,11 @@
 # novrip: benches through signoff, measurement tests, CI
 SHELL := /bin/bash
 PYTHON ?= python3
+export PIP_ROOT_USER_ACTION := ignore
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: setup pytest signoff test main sim clean
+.PHONY: setup pytest signoff test main sim clean recorded plots
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
@@ -29,3 +30,21 @@ sim:
 
 clean:
 	rm -rf build
+
+# recorded runs of the design review's cases, outside CI; their figures go in doc/runs.md
+RUN_COPY := build/runs/integrator_offset
+recorded: setup
+	signoff sim -j 4 runs/recorded.toml chop_rail chop_sum_high chop_sum_low dac_cancel --corner tt --samples 0
+	signoff sim -j 4 runs/recorded.toml chop_rail chop_sum_high chop_sum_low --corner tt --samples 2 --out build/runs/seeded
+	signoff sim -j 2 signoff/novrip.toml chop --corner tt --samples 2 -D reltol=1e-5 --out build/runs/tight
+	signoff sim -j 2 signoff/novrip.toml chop --corner tt --samples 2 --out build/runs/normal
+	rm -rf $(RUN_COPY) && mkdir -p $(RUN_COPY)
+	git ls-files | tar -cf - -T - | tar -xf - -C $(RUN_COPY)
+	cd $(RUN_COPY) && patch -p1 < tests/cases/runs/integrator_offset.patch
+	cd $(RUN_COPY) && signoff sim signoff/novrip.toml chop --corner tt --samples 0
+
+# datasheet plots from the last whole signoff run; the chop sample is the one with the largest ripple
+plots: setup
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check matplotlib
+	$(PYTHON) -m measure.plots build/signoff/novrip/spec fast_hot_sample_1 \
+		$$(sed -n 's/^gain_db = //p' build/signoff/novrip/spec/chop/fast_hot_sample_1/post.log) doc/plots

@@ -2,9 +2,8 @@
 
 import math
 import os
-import sys
 
-from measure.deck import deck_params, print_figure, run_dir
+from measure.deck import deck_params, print_figure, run_dir, run_main
 from measure.waveform import MeasureError, mean_over, period_series, read_table, settling_time, tone_amplitude
 
 PERIOD = 20e-6
@@ -56,8 +55,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"chop: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_main("chop", main)

@@ -2,6 +2,7 @@
 
 import os
 import re
+import sys
 
 from measure.waveform import MeasureError
 
@@ -50,3 +51,12 @@ def run_dir():
 def print_figure(name, value):
     """A figure as signoff reads it: name = number."""
     print(f"{name} = {value:.6g}")
+
+
+def run_main(name, main, *args):
+    """Run a bench script's main; a record that cannot be measured fails the run."""
+    try:
+        main(*args)
+    except MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)

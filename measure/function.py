@@ -1,10 +1,9 @@
 """Function figure: RMS error of the whole circuit against 100 times the bridge signal, best-fit delay removed."""
 
 import os
-import sys
 
-from measure.deck import deck_params, print_figure, run_dir
-from measure.waveform import MeasureError, delay_removed_error_pct, read_table
+from measure.deck import deck_params, print_figure, run_dir, run_main
+from measure.waveform import delay_removed_error_pct, read_table
 
 GAIN = 100.0
 MAX_DELAY = 50e-6
@@ -22,8 +21,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"function: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_main("function", main)

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from measure.deck import print_figure, run_dir
+from measure.deck import print_figure, run_dir, run_main
 from measure.waveform import MeasureError, read_table
 
 
@@ -59,8 +59,4 @@ def main(files):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except MeasureError as error:
-        print(f"loop: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_main("loop", main, sys.argv[1:])

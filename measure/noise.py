@@ -6,7 +6,7 @@ import os
 import re
 import sys
 
-from measure.deck import print_figure, run_dir
+from measure.deck import print_figure, run_dir, run_main
 from measure.waveform import MeasureError, read_table, white_floor
 
 FOLDING = 1.2
@@ -94,8 +94,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        main(sys.argv[1:])
-    except MeasureError as error:
-        print(f"noise: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_main("noise", main, sys.argv[1:])

@@ -1,14 +1,14 @@
 """Start-up figure: time from 90% of the supply until bias current and output common mode stay within 5%."""
 
 import os
-import sys
 
 import numpy as np
 
-from measure.deck import deck_params, print_figure, run_dir
-from measure.waveform import MeasureError, period_series, read_table, settling_time
+from measure.deck import deck_params, print_figure, run_dir, run_main
+from measure.waveform import MeasureError, mean_over, read_table, settling_time
 
 PERIOD = 20e-6
+STEP = PERIOD / 10
 TOLERANCE = 0.05
 FINAL_PERIODS = 3
 
@@ -16,12 +16,15 @@ FINAL_PERIODS = 3
 def start_time(t, current, common_mode, t_ramp, t_stop):
     """Start-up time after the supply reaches 90% of its final value.
 
-    current and common_mode are averaged over each chopping period; each is
-    held to 5% of its mean over the last periods of the record.
+    current and common_mode are averaged over one chopping period, sliding in
+    tenths of a period; each is held to 5% of its mean over the last periods
+    of the record.
     """
-    ends, current_means, _ = period_series(t, current, PERIOD, 0.0, t_stop)
-    _, cm_means, _ = period_series(t, common_mode, PERIOD, 0.0, t_stop)
-    finals = [np.mean(current_means[-FINAL_PERIODS:]), np.mean(cm_means[-FINAL_PERIODS:])]
+    ends = np.arange(PERIOD, t_stop + STEP / 2, STEP)
+    current_means = np.array([mean_over(t, current, end - PERIOD, end) for end in ends])
+    cm_means = np.array([mean_over(t, common_mode, end - PERIOD, end) for end in ends])
+    final_window = (t_stop - FINAL_PERIODS * PERIOD, t_stop)
+    finals = [mean_over(t, current, *final_window), mean_over(t, common_mode, *final_window)]
     if min(finals) <= 0:
         raise MeasureError(f"final current or common mode is not positive: {finals}")
     settled = settling_time(
@@ -48,8 +51,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasureError as error:
-        print(f"startup: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_main("startup", main)

@@ -58,4 +58,9 @@ xr2_p outp fbp vss feedback_network_r2
 xr1_p fbp cm vss feedback_network_r1
 xr1_n fbn cm vss feedback_network_r1
 xr2_n outn fbn vss feedback_network_r2
+
+* wire loads: fbp and fbn run to Gm2 and the DAC, cm to the CMFB
+cw_fbp fbp vss 20f
+cw_fbn fbn vss 20f
+cw_cm cm vss 20f
 .ends

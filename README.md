@@ -1,0 +1,100 @@
+# novrip
+
+Novrip is a chopper-stabilized current-feedback instrumentation amplifier for a 5 kOhm pressure bridge, built from SKY130 1.8 V devices. It amplifies the bridge by 100 (40 dB) from a 1.6 to 2.0 V supply and keeps its residual input offset in the low microvolts from −40 to 125 C without trim. An AC-coupled ripple reduction loop nulls the input stage's offset current, so the chopping ripple never reaches the output, and a push-pull DAC in the feedback network can cancel the bridge's own imbalance.
+
+The whole amplifier exists as hand-written transistor netlists and does its job in ngspice at every corner. Nothing is drawn yet, and the configuration logic and the Python model are still to come (see Status).
+
+## How it works
+
+```
+ vdd ─┬─ bridge ─ inp/inn ─ CH1 ─ Gm1 ─┐
+      │                                ├─ F ─ folding sources, cascodes, sinks ─ CH3 ─ O ─ Miller stage ─┬─ outp/outn ─ 100 kOhm ‖ 10 pF
+      │        fbp/fbn ─── CH2 ─ Gm2 ─┘  ▲                                                               │
+      │           ▲                      Gm5 ◄─ integrator ◄─ CH4 ◄─ Cs ◄──────────────────────────────┤
+      │           └──── feedback network: outp ─ R2 ─ fbp ─ R1 ─ cm ─ R1 ─ fbn ─ R2 ─ outn
+      └─ offset DAC ══► fbp/fbn (push-pull)                     cm ─► CMFB ─► folding sources
+```
+
+The input chopper CH1 turns the bridge voltage into a 50 kHz square wave, and Gm1 (an LVT NMOS pair, because a standard-threshold pair has no headroom at 1.6 V and −40 C) turns it into a current. Gm2, a second copy of the same cell, does the same with the fed-back hundredth of the output. Both currents meet at the folding nodes F of a folded cascode. The loop forces gm1·vin = gm2·vfb, so the gain is (gm1/gm2)·(1 + R2/R1 + R2/Rdac) = 100, with R2, R1 and the DAC's source resistance Rdac counted in identical poly units.
+
+CH3 sits at the drains of the two folded-cascode branches and swaps them onto the first-stage outputs op and on. Every element of a branch (folding source, both cascodes, sink) is therefore chopped, as are Gm1 and Gm2. Only the Miller output stage stays at DC, and its offset is divided by the first stage's gain. We first placed CH3 at F, as most chopper CFIAs do, but then the cascodes' mismatch was demodulated straight to DC (see the design review's DR13).
+
+The offsets reach the Miller stage as a 50 kHz square-wave current and would leave a triangle of up to half a volt at the output. Sense capacitors Cs pass that triangle into CH4, which demodulates it to DC, and a fully differential integrator drives Gm5, which injects a DC current at F that cancels the offset current. Cs blocks DC, so the ripple loop never sees the signal. Hold switches keep Gm5 at zero until the bias is up and while rrl_en is low.
+
+The common-mode feedback senses the midpoint cm of the feedback network and sets the folding sources, whose current can fall to zero. Outputs that start at 0 V therefore pull the folding current down instead of latching.
+
+## Results
+
+All figures come from the schematic (no layout is extracted yet), from the whole run `signoff run signoff/novrip.toml` of 2026-12-21, which CI repeats on every landing with the same seeds. Each cell is the worst value at that corner: over 6 fixed-seed mismatch samples for gain, offset, ripple and settling, and at 125 C at every corner for noise. The table is made by `python3 -m measure.results signoff/novrip.limits.toml build/signoff/novrip/spec/values.csv` after that run.
+
+| Row | Limit | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| gain | 39.7 to 40.3 dB | 39.89 | 39.86 | 39.9 |
+| offset | at most 15 uV | 5.464 | 2.988 | 5.707 |
+| ripple | at most 10 uV | 3.389 | 2.7 | 4.311 |
+| settling | at most 1 ms | 0.54 | 0.66 | 0.44 |
+| noise | at most 45 nV/rtHz | 30.86 | 35.68 | 25.38 |
+| phase_margin | at least 55 deg | 89.77 | 91.36 | 89.68 |
+| supply_current | at most 300 uA | 181.8 | not a corner of the row | not a corner of the row |
+| psrr (stretch) | at least 90 dB | 141.9 | 148.2 | 135.1 |
+| offset_5uv (stretch) | at most 5 uV | 5.464 | 2.988 | 5.707 |
+| function_typical | at most 5 % | 0.987 | not a corner of the row | not a corner of the row |
+| function | at most 5 % | 0.987 | 1.239 | 0.9834 |
+| local_loops | at least 45 deg | 54.91 | 53.82 | 55.12 |
+| startup | at most 100 us | 56 | 52 | 56 |
+| model_ripple | at most 20 % | not run | not run | not run |
+| logic_bench | at most 0 | not run | not a corner of the row | not a corner of the row |
+| logic_reset | at most 0 | not run | not a corner of the row | not a corner of the row |
+| logic_slack | at least 0 ns | not run | not a corner of the row | not a corner of the row |
+| logic_violations | at most 0 | not run | not a corner of the row | not a corner of the row |
+
+The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, −40 C, high R and C) and fast_hot (ff, 2.0 V, 125 C, low R and C). The noise figure is an estimate: 1.2 times the white floor of .noise with the choppers held, because ngspice has no periodic noise analysis and its devices are silent in transients. PSRR sits at the bench's numerical floor. The model and logic rows have no bench yet.
+
+![Full-scale 1 kHz signal at tt](doc/plots/function_tt.png)
+![Offset and ripple settling after power-up at fast_hot, sample 1](doc/plots/settling_fast_hot_sample_1.png)
+
+The two plots come from the same run, through `make plots` (`measure/plots.py`). The first is the function bench at tt: the output against 100 times the bridge signal, with 0.99% of RMS error after the best-fit delay of 5 us. The second is the chop bench's sample with the largest ripple, fast_hot sample 1: offset and ripple referred to the input, averaged over each chopping period, settle within 0.2 ms of power-up.
+
+Runs that are too long or too special for CI, such as the design review's cases and the tight-tolerance floor of the chop bench, are kept in the Recorded runs document under `doc/`.
+
+## Blocks
+
+| Block | File | What it holds | Supply current at tt |
+|---|---|---|---|
+| transconductor | `netlist/transconductor.spice` | CH1 or CH2 (LVT transmission gates), LVT NMOS pair, 20 uA tail, dummies | 20 uA each, drawn through the folding sources |
+| folded_cascode | `netlist/folded_cascode.spice` | folding sources, PMOS and NMOS cascodes, sinks, CH3 at the branch drains | 49 uA, both pairs included |
+| output_stage | `netlist/output_stage.spice` | LVT common-source drivers, PMOS loads, 10 pF Miller capacitors with nulling resistors | 81 uA |
+| common_mode_feedback | `netlist/common_mode_feedback.spice` | vdd/2 divider, degenerated LVT pair driving the folding sources | 10 uA |
+| ripple_loop | `netlist/ripple_loop.spice` | Cs, CH4, integrator with its CMFB and summing-node path, hold switches, Gm5 | 3 uA, plus 2 uA from bias |
+| bias | `netlist/bias.spice` | constant-gm reference with start-up, mirrors, bias_ok | 30 uA |
+| clock_driver | `netlist/clock_driver.spice` | buffers for c1, c1b, c2, c2b; cross-coupled d and db | 0.2 uA |
+| feedback_network | `netlist/feedback_network.spice` | R2 of 11 units in series, R1 of 8 units and a trim branch in parallel | none at balance |
+| offset_dac | `netlist/offset_dac.spice` | two complementary 10-bit R-2R ladders, sign, gain and enable logic | 5 uA off, up to 24 uA at some codes |
+| novrip | `netlist/novrip.spice` | the instances above | 182 uA measured |
+
+The block currents come from each block's own bench at tt in `benches/blocks/` (schematic); the total of 182 uA is the supply row of the whole run above.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| vdd, vss | supply | 1.6 to 2.0 V |
+| inp, inn | in | bridge outputs, common mode vdd/2, full scale ±10 mV |
+| outp, outn | out | 100·(inp − inn) around vdd/2 |
+| ph1, ph2 | in | 50 kHz non-overlapping chopping phases, rail to rail |
+| rrl_en | in | high runs the ripple loop, low holds Gm5 at zero |
+| dac_en, dac_sign, dac_code5 to dac_code0 | in | correction of ±code/63 of full scale; dac_sign low subtracts |
+| dac_gain1, dac_gain0 | in | full scale of 10, 5, 2.5 or 1.25 mV at the input at 1.8 V, scaling with vdd |
+
+## Running it
+
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45, the SKY130 kit (sky130A) under `$PDK_ROOT`, GNU make and Python 3.11. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+
+- `make main` runs the main job: the whole circuit at tt, printing the function and chop figures.
+- `make test` runs the tests as CI does: it installs the Python packages it uses (numpy, pytest), runs the measurement tests, then `signoff run` on every configuration in `signoff/`. `.ci/run` calls it.
+
+While designing, `make sim BENCH=chop CORNER=tt` (or `signoff sim signoff/novrip.toml chop --corner tt`) runs one bench at one corner, and `make recorded` repeats the recorded runs.
+
+Benches are plain ngspice decks in `benches/`. They drive the real bridge (four 5 kOhm resistors from their own source), clocks with 5 ns edges through 1 kOhm, and the 100 kOhm and 10 pF load with 2 pF a side. Whatever is computed outside ngspice (period averages, the chopping-tone amplitude, settling, the delay-removed function error, the noise fit, phase margins) is in `measure/`, with its tests in `tests/`. Each block also has a bench of its own in `benches/blocks/`.
+
+## Status
+
+Every binding row on transistors is met at every corner on the schematic. These parts are not built yet and stand in `signoff/pending`: the drawn transconductor with its extracted netlist, the Python model and its model_ripple row, the configuration logic novrip_control with its bench, reset test and flow, and the four planted faults. The crossing runs of the corners and two findings of the design review (the first stage at ff, 125 C and 1.6 V, and the output common mode 70 to 90 mV above vdd/2) are also open there. The Design review document keeps the review's findings, and Design failures the failures met while designing, both under `doc/`.

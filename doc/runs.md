@@ -1,0 +1,80 @@
+# Recorded runs
+
+These runs cover the design review's cases that are too long, too special or too slow for CI. All of them simulate the schematic (no layout is drawn yet) at tt unless a corner is named, on the netlist as committed with this file. `make recorded` repeats every one of them. Each entry gives the command, what it showed, and what it means for the design.
+
+## DR1: integrator input pair 2 mV off
+
+`make recorded` copies the tracked tree to `build/runs/integrator_offset`, applies `tests/cases/runs/integrator_offset.patch` (a 2 mV source in series with one gate of the integrator's input pair) and runs `signoff sim signoff/novrip.toml chop --corner tt --samples 0` there.
+
+| | nominal | pair 2 mV off |
+|---|---|---|
+| ripple, input-referred | 0.00001 uV | 23.5 uV |
+| offset | 0.16 uV | 0.11 uV |
+| settling | 0.10 ms | 0.46 ms |
+
+The review predicted about 16 uV (0.81·Vos_int/100). The simulated 23.5 uV is higher by 1/k, because the loop nulls the triangle that Cs sees, which the closed main loop has shrunk by k ≈ 0.69. The budget line for this term should read 0.81·Vos_int/(100·k). With σ(Vos_int) of 0.127 mV from the integrator's own bench (six seeds), the 1σ ripple from this term is about 1.5 uV, inside the 10 uV row.
+
+## DR2 and DR3: power-up and a start from the rail
+
+The startup row powers up the whole circuit with 1 us and 1 ms supply ramps at every corner (`signoff run signoff/novrip.toml`, bench startup). Bias current and output common mode are within 5% of their final values this long after the supply reaches 90%:
+
+| ramp | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| 1 us | 25.1 us | 21.1 us | 21.1 us |
+| 1 ms | 56 us | 52 us | 56 us |
+
+On the 1 ms ramp the figure is set by the ramp itself: the outputs follow vdd/2 until the supply stops at 1 ms. No corner latched.
+
+The chop bench starts every run from the hold. One more run starts with the integrator output forced to its rails (`.ic` of int_n at vdd and int_p at 0 V, supply already up, so the hold has released): `signoff sim -j 4 runs/recorded.toml chop_rail --corner tt --samples 2 --out build/runs/seeded`. It settled to within 2 uV in 0.58 and 0.40 ms for the two seeds, against 0.16 and 0.12 ms from the hold, with offset and ripple essentially unchanged (3.54 uV and 3.54 uV at worst, against 3.55 uV and 3.39 uV).
+
+## DR5: numerical floor of the chop bench
+
+`signoff sim -j 2 signoff/novrip.toml chop --corner tt --samples 2` at reltol 1e-4 (the project's setting) and again with `-D reltol=1e-5`:
+
+| seed | offset, 1e-4 | offset, 1e-5 | ripple, 1e-4 | ripple, 1e-5 |
+|---|---|---|---|---|
+| 1 | 2.9962 uV | 3.0023 uV | 3.3892 uV | 3.3900 uV |
+| 2 | 3.5492 uV | 3.5526 uV | 1.4564 uV | 1.4561 uV |
+
+Offset moved by at most 0.006 uV and ripple by under 0.001 uV, far inside the 0.3 uV that the plan allows.
+
+## DR6: the input switches' share of the noise
+
+The noise row prints it at every corner (`signoff run`, bench noise, at 125 C). The four input-chopper switches in the signal path (16 devices in CH1 and CH2) give:
+
+| corner | estimate | white floor | switches | share of the floor's power | bridge, printed beside |
+|---|---|---|---|---|---|
+| tt | 30.9 nV/rtHz | 25.7 nV/rtHz | 5.0 nV/rtHz | 3.7% | 10.5 nV/rtHz |
+| slow_cold | 35.7 nV/rtHz | 29.7 nV/rtHz | 7.0 nV/rtHz | 5.6% | 10.5 nV/rtHz |
+| fast_hot | 25.4 nV/rtHz | 21.1 nV/rtHz | 3.9 nV/rtHz | 3.4% | 10.5 nV/rtHz |
+
+## DR7: simulation time
+
+One chop run (2 ms of transient, whole circuit) takes 62 to 75 s of CPU at reltol 1e-4 and about 114 s at 1e-5 on this machine. A whole `signoff run signoff/novrip.toml` (18 chop runs, 3 fn, 6 start-up, 3 PSRR and the short benches) took 37 min of CPU and 5 min of wall time on 8 cores, well inside the CPU budget of 200 minutes; on 2 cores that would be about 20 min of wall time, an estimate from the CPU time that was not run. `.ci/run` prints its own time at the end of each CI run.
+
+## DR8: bridge imbalance cancelled by the DAC
+
+`signoff sim runs/recorded.toml dac_cancel --corner tt --samples 0`: +10 mV of bridge imbalance, DAC on with code 63, sign 0 and full scale 10 mV, then the usual 5 mV gain step.
+
+| | DAC off, balanced bridge | +10 mV cancelled by code 63 |
+|---|---|---|
+| output common mode | 0.973 V | 0.973 V |
+| residual input offset | 0.16 uV | −41 uV |
+| gain | 39.92 dB | 39.92 dB |
+
+The output common mode did not move, which is the fix of DR8. The −41 uV residual is 0.4% of the correction. Its cause has not been pinned down yet: the DAC's own bench, with an ideal amplifier, gives 0.12% at code 63, and the rest is not accounted for.
+
+## DR9: summing nodes started 0.3 V off
+
+`signoff sim -j 4 runs/recorded.toml chop_sum_high chop_sum_low --corner tt --samples 2 --out build/runs/seeded`, with the integrator's summing nodes forced by `.ic` to 1.12 V or 0.52 V (their operating point is 0.82 V) and the supply already up:
+
+| start | summing-node CM at 100 us | at 1 ms | settling, two seeds |
+|---|---|---|---|
+| 0.3 V high | 1.04 V | 0.85 to 0.86 V | 0.66 and 0.46 ms |
+| 0.3 V low | 0.55 V | 0.81 to 0.82 V | 0.16 and 0.20 ms |
+
+The differential loop settles in both cases within the 1 ms row. The common-mode path (pseudo-resistors of 22 to 35 MOhm) pulls the summing nodes back slowly, and is still about 30 mV high after 1 ms. At power-up the hold resets the summing nodes, so this case needs a disturbance after start-up.
+
+## Chop waveform at fast_hot
+
+The output of the chop bench's sample with the largest ripple (fast_hot, sample 1, from the whole signoff run) was plotted and read. After a 110 mV overshoot at 20 us, the power-up transient is gone by 100 us, and offset and ripple settle within 0.2 ms. The residual output is not the triangle that an offset current leaves: it is a step of about 1.5 mV at each ph2 edge, decaying with the main loop's time constant of about 5 us, and a dip of about 0.1 mV at each ph1 edge. That edge pattern sets the 4.3 uV of ripple at this corner. Its source (charge injection of CH1 or CH2 into the bridge, or of CH3 into op and on) has not been isolated yet.
