@@ -15,7 +15,7 @@ pytest: setup
 
 # every configuration, whole
 signoff:
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config -v || exit 1; done
 
 test: pytest signoff
 

@@ -50,7 +50,7 @@ The noise row prints it at every corner (`signoff run`, bench noise, at 125 C). 
 
 ## DR7: simulation time
 
-One chop run (2 ms of transient, whole circuit) takes 62 to 75 s of CPU at reltol 1e-4 and about 114 s at 1e-5 on this machine. A whole `signoff run signoff/novrip.toml` (18 chop runs, 3 fn, 6 start-up, 3 PSRR and the short benches) took 37 min of CPU and 5 min of wall time on 8 cores, well inside the CPU budget of 200 minutes; on 2 cores that would be about 20 min of wall time, an estimate from the CPU time that was not run. `.ci/run` prints its own time at the end of each CI run.
+One chop run (2 ms of transient, whole circuit) takes 62 to 75 s of CPU at reltol 1e-4 and about 114 s at 1e-5 on this machine. A whole `signoff run signoff/novrip.toml` (18 chop runs, 3 fn, 6 start-up, 3 PSRR and the short benches) took 37 min of CPU and 5 min of wall time on 8 cores, well inside the CPU budget of 200 minutes; on 2 cores that would be about 20 min of wall time, an estimate from the CPU time that was not run. The whole CI (`.ci/run` on a clean clone with an empty HOME: package check, 54 measurement tests and that signoff run) took 5 min 8 s of wall time and 37.6 min of CPU on this machine's 8 cores, and prints its own time at the end of every run.
 
 ## DR8: bridge imbalance cancelled by the DAC
 
