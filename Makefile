@@ -46,5 +46,4 @@ recorded: setup
 # datasheet plots from the last whole signoff run; the chop sample is the one with the largest ripple
 plots: setup
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check matplotlib
-	$(PYTHON) -m measure.plots build/signoff/novrip/spec fast_hot_sample_1 \
-		$$(sed -n 's/^gain_db = //p' build/signoff/novrip/spec/chop/fast_hot_sample_1/post.log) doc/plots
+	$(PYTHON) -m measure.plots build/signoff/novrip/spec fast_hot_sample_1 doc/plots

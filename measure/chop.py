@@ -45,10 +45,15 @@ def chop_figures(t, vod, vid, schedule):
     }
 
 
-def main():
-    folder = run_dir()
+def read_run(folder):
+    """The chop record of one run and the schedule of its deck."""
     schedule = deck_params(os.path.join(folder, "run.sp"), ["t_final", "t_step", "t_gain", "t_stop"])
     table = read_table(os.path.join(folder, "chop.txt"), ["vod", "vid"])
+    return table, schedule
+
+
+def main():
+    table, schedule = read_run(run_dir())
     figures = chop_figures(table["scale"], table["vod"], table["vid"], schedule)
     for name, value in figures.items():
         print_figure(name, value)

@@ -40,6 +40,18 @@ def deck_params(path, names):
     return found
 
 
+def deck_temperature(path):
+    """The last .temp of a deck, in C."""
+    try:
+        with open(path) as handle:
+            temps = re.findall(r"^\.temp\s+([-+\d.eE]+)", handle.read(), re.MULTILINE)
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not temps:
+        raise MeasureError(f"{path}: no .temp line")
+    return float(temps[-1])
+
+
 def run_dir():
     """The run's folder, where the deck wrote its data."""
     folder = os.environ.get("SIGNOFF_DIR")

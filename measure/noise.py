@@ -6,7 +6,7 @@ import os
 import re
 import sys
 
-from measure.deck import print_figure, run_dir, run_main
+from measure.deck import deck_temperature, print_figure, run_dir, run_main
 from measure.waveform import MeasureError, read_table, white_floor
 
 FOLDING = 1.2
@@ -17,18 +17,10 @@ BRIDGE_OHMS = 5e3
 
 def read_row(path):
     """The single row of a one-frequency wrdata file, as a name-to-value dict."""
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
-    if len(lines) != 2 or len(lines[0]) != len(lines[1]):
+    table = read_table(path, min_rows=1)
+    if len(table["scale"]) != 1:
         raise MeasureError(f"{path}: expected one header and one data row")
-    try:
-        values = [float(field) for field in lines[1]]
-    except ValueError as error:
-        raise MeasureError(f"{path}: not a number: {error}") from error
-    return dict(zip(lines[0], values))
+    return {name: float(column[0]) for name, column in table.items() if name != "scale"}
 
 
 DEVICE_TOTAL = re.compile(r"^onoise\.m\.\S*msky130_fd_pr__\w+$")
@@ -53,17 +45,6 @@ def switch_density(devices, pattern):
 def bridge_density(kelvin):
     """Thermal noise of the bridge seen across its outputs: two arms of 2.5 kOhm."""
     return math.sqrt(4 * BOLTZMANN * kelvin * BRIDGE_OHMS)
-
-
-def deck_temperature(path):
-    try:
-        with open(path) as handle:
-            temps = re.findall(r"^\.temp\s+([-+\d.eE]+)", handle.read(), re.MULTILINE)
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
-    if not temps:
-        raise MeasureError(f"{path}: no .temp line")
-    return float(temps[-1])
 
 
 def main(argv):

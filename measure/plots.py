@@ -9,10 +9,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+from measure.chop import PERIOD, chop_figures, read_run  # noqa: E402
 from measure.deck import run_main  # noqa: E402
 from measure.waveform import MeasureError, period_series, read_table  # noqa: E402
-
-PERIOD = 20e-6
 
 
 def plot_function(spec_dir, path):
@@ -29,10 +28,11 @@ def plot_function(spec_dir, path):
     figure.savefig(path, dpi=80)
 
 
-def plot_settling(spec_dir, sample, gain_db, path):
-    table = read_table(os.path.join(spec_dir, "chop", sample, "chop.txt"), ["vod", "vid"])
-    ends, means, amplitudes = period_series(table["scale"], table["vod"], PERIOD, 0.0, 1.4e-3)
-    gain = 10 ** (gain_db / 20)
+def plot_settling(spec_dir, sample, path):
+    table, schedule = read_run(os.path.join(spec_dir, "chop", sample))
+    time, vod = table["scale"], table["vod"]
+    gain = 10 ** (chop_figures(time, vod, table["vid"], schedule)["gain_db"] / 20)
+    ends, means, amplitudes = period_series(time, vod, PERIOD, 0.0, schedule["t_step"])
     figure, axis = plt.subplots(figsize=(6, 3))
     axis.semilogy(ends * 1e3, np.abs(means) / gain * 1e6, label="|offset|")
     axis.semilogy(ends * 1e3, amplitudes / gain * 1e6, label="ripple")
@@ -47,12 +47,12 @@ def plot_settling(spec_dir, sample, gain_db, path):
 
 
 def main(argv):
-    if len(argv) != 4:
-        raise MeasureError("usage: python3 -m measure.plots SPEC_DIR CHOP_SAMPLE GAIN_DB OUT_DIR")
-    spec_dir, sample, gain_db, out_dir = argv
+    if len(argv) != 3:
+        raise MeasureError("usage: python3 -m measure.plots SPEC_DIR CHOP_SAMPLE OUT_DIR")
+    spec_dir, sample, out_dir = argv
     os.makedirs(out_dir, exist_ok=True)
     plot_function(spec_dir, os.path.join(out_dir, "function_tt.png"))
-    plot_settling(spec_dir, sample, float(gain_db), os.path.join(out_dir, f"settling_{sample}.png"))
+    plot_settling(spec_dir, sample, os.path.join(out_dir, f"settling_{sample}.png"))
 
 
 if __name__ == "__main__":

@@ -9,19 +9,20 @@ class MeasureError(ValueError):
     """A record that cannot be measured: missing, garbled or too short."""
 
 
-def read_table(path, columns):
+def read_table(path, columns=None, min_rows=2):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns a dict of numpy arrays keyed by the requested column names. The
-    first column is the scale (time or frequency) and is returned as "scale".
+    Returns a dict of numpy arrays keyed by the requested column names (all of
+    them when columns is None). The first column is the scale (time or
+    frequency) and is returned as "scale".
     """
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: fewer than two data rows")
+    if len(lines) < min_rows + 1:
+        raise MeasureError(f"{path}: fewer than {min_rows} data rows")
 
     header = lines[0]
     rows = []
@@ -37,7 +38,7 @@ def read_table(path, columns):
         raise MeasureError(f"{path}: non-finite values")
 
     table = {"scale": data[:, 0]}
-    for name in columns:
+    for name in header[1:] if columns is None else columns:
         if name not in header[1:]:
             raise MeasureError(f"{path}: no column {name!r} in {header}")
         table[name] = data[:, header.index(name)]
