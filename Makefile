@@ -1,20 +1,41 @@
 # novrip: benches through signoff, measurement tests, CI
 SHELL := /bin/bash
-PYTHON ?= python3
 export PIP_ROOT_USER_ACTION := ignore
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: setup pytest signoff test main sim clean recorded plots
+# Python environment under build/, on top of the system's packages
+# Debian's own python3 refuses pip, so the packages come from apt (python3-numpy, python3-pytest)
+# where they are installed, and pip fills in only what is missing. The bench scripts run
+# python3 from PATH, so the environment goes first on it.
+BASE_PYTHON ?= /usr/bin/python3
+VENV ?= build/venv
+PYTHON := $(CURDIR)/$(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-setup:
+.PHONY: setup pytest signoff test main sim clean recorded plots psrr_floor drift sweep
+
+setup: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	rm -rf $(VENV)
+	$(BASE_PYTHON) -m venv --system-site-packages $(VENV)
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	$(PYTHON) -c 'import numpy, pytest'
+	touch $@
 
+# pytest exits 5 when it collected nothing, which must fail too
 pytest: setup
-	$(PYTHON) -m pytest -q tests
+	@$(PYTHON) -m pytest -q -p no:cacheprovider tests; code=$$?; \
+	case $$code in \
+	  0) ;; \
+	  1) echo "pytest: tests failed" >&2; exit 1 ;; \
+	  5) echo "pytest: no test was collected" >&2; exit 1 ;; \
+	  *) echo "pytest: could not run the tests (exit $$code)" >&2; exit 1 ;; \
+	esac
 
 # every configuration, whole
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config -v || exit 1; done
 
 test: pytest signoff
@@ -43,7 +64,41 @@ recorded: setup
 	cd $(RUN_COPY) && patch -p1 < tests/cases/runs/integrator_offset.patch
 	cd $(RUN_COPY) && signoff sim signoff/novrip.toml chop --corner tt --samples 0
 
+# the PSRR bench's numerical floor: the same run at ten times tighter reltol
+psrr_floor: setup
+	signoff sim signoff/novrip.toml psrr --corner $(CORNER) --samples 0 --out build/runs/psrr
+	signoff sim signoff/novrip.toml psrr --corner $(CORNER) --samples 0 -D reltol=1e-5 --out build/runs/psrr_tight
+	$(PYTHON) -m measure.psrr compare build/runs/psrr/spec/psrr/$(CORNER) build/runs/psrr_tight/spec/psrr/$(CORNER)
+
+# offset in each millisecond of a 10 ms run at fast_hot, outside CI (about five chop runs long)
+drift: setup
+	signoff sim runs/recorded.toml drift --corner fast_hot --samples 0 --out build/runs/drift
+
+# mismatch sweep of the chop bench: make sweep SWEEP="tt:2" for a short one
+SWEEP ?= tt:30 slow_cold:10 fast_hot:10
+SWEEP_DIR ?= build/sweep
+JOBS ?= 4
+sweep: setup
+	@for point in $(SWEEP); do \
+	  corner=$${point%%:*}; samples=$${point##*:}; \
+	  echo "== chop at $$corner, $$samples samples"; \
+	  signoff sim signoff/novrip.toml chop --corner $$corner --samples $$samples -j $(JOBS) --out $(SWEEP_DIR)/$$corner || exit 1; \
+	done
+	$(PYTHON) -m measure.sweep $(addprefix $(SWEEP_DIR)/,$(SWEEP))
+
 # datasheet plots from the last whole signoff run; the chop sample is the one with the largest ripple
 plots: setup
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check matplotlib
 	$(PYTHON) -m measure.plots build/signoff/novrip/spec fast_hot_sample_1 doc/plots
+
+# input transconductor: GDS from the kit's device generators into build/layout, and its picture
+.PHONY: layout layout-plot
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout:
+	mkdir -p build/layout
+	cd build/layout && rm -f *.mag transconductor.gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/transconductor.tcl </dev/null
+	test -s build/layout/transconductor.gds
+
+# the layout's picture in doc/plots, with the kit tools' Python, which has the klayout module
+layout-plot: layout
+	$${PYTHON_EXE:-python3} layout/transconductor_plot.py build/layout/transconductor.gds doc/plots/transconductor_layout.png

@@ -21,6 +21,8 @@ xdut vdd 0 inp inn outp outn ph1 ph2 vdd 0 0 0 0 0 0 0 0 0 0 novrip
 .control
 set wr_singlescale
 set wr_vecnames
+* full precision, so that time steps under 0.1 ps stay apart
+set numdgt=15
 save v(outp) v(outn) v(inp) v(inn) v(bp) v(bn)
 tran 20n 2.0m 0 100n
 let vod = v(outp) - v(outn)

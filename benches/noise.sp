@@ -1,4 +1,4 @@
-novrip noise bench: .noise of the whole circuit with the choppers held in phase 1 and the ripple loop held
+novrip noise bench: .noise at 1 kHz of the whole circuit with the choppers held in phase 1 and the ripple loop held
 .include netlist/novrip.spice
 .include benches/bridge_load.inc
 
@@ -23,11 +23,9 @@ xdut vdd 0 inp inn outp outn ph1 ph2 0 0 0 0 0 0 0 0 0 0 0 novrip
 .control
 set wr_singlescale
 set wr_vecnames
-noise v(outp,outn) vsigp dec 20 1 100k
-setplot noise1
-wrdata noise.txt inoise_spectrum onoise_spectrum
+* one point at 1 kHz, with every device's terms
 noise v(outp,outn) vsigp lin 1 1k 1k 1
-setplot noise3
+setplot noise1
 wrdata noise_devices.txt all
 .endc
 .end

@@ -1,6 +1,11 @@
-novrip PSRR bench: offset before and after a slow 100 mV supply step, bridge excited from the supply
+novrip PSRR bench: offset before and after a slow 100 mV supply step toward mid-range, then a bridge step for the gain
+* the schedule below is read by measure/psrr.py
 .param tramp=10u
-.param t_sup=1.0m t_sup_end=1.05m dvdd=0.1
+.param t_quiet=0.8m t_before=1.0m t_sup=1.2m t_sup_end=1.25m t_after=1.4m
+.param t_step=1.6m t_step_end=1.7m t_gain=1.8m t_stop=2.0m
+.param vstep=5m
+* toward the middle of the 1.6 to 2.0 V range, so the step stays inside it at every corner
+.param dvdd={vdd > 1.85 ? -0.1 : 0.1}
 .include netlist/novrip.spice
 .include benches/bridge_load.inc
 .include benches/clocks.inc
@@ -8,23 +13,24 @@ novrip PSRR bench: offset before and after a slow 100 mV supply step, bridge exc
 * one supply for the amplifier and the bridge, stepped after settling
 vdd vdd 0 pwl(0 0 {tramp} {vdd} {t_sup} {vdd} {t_sup_end} {vdd+dvdd})
 vbridge br vdd 0
-vsigp inp bp 0
-vsign bn inn 0
+
+* half the bridge step in series with each arm
+vsigp inp bp pwl(0 0 {t_step} 0 {t_step_end} {vstep/2})
+vsign bn inn pwl(0 0 {t_step} 0 {t_step_end} {vstep/2})
 
 * ripple loop on, DAC off
 xdut vdd 0 inp inn outp outn ph1 ph2 vdd 0 0 0 0 0 0 0 0 0 0 novrip
 
 .control
-save v(outp) v(outn)
-tran 20n 1.4m 0 100n
+set wr_singlescale
+set wr_vecnames
+* full precision, so that time steps under 0.1 ps stay apart
+set numdgt=15
+save v(outp) v(outn) v(inp) v(inn) v(vdd)
+tran 20n 2.0m 0 100n
 let vod = v(outp) - v(outn)
-meas tran before avg vod from=0.8m to=1.0m
-meas tran after avg vod from=1.2m to=1.4m
-* referred to the input by the nominal gain of 100
-let shift = abs(after - before) / 100
-let psrr_db = 20 * log10(0.1 / shift)
-echo "psrr_db = $&psrr_db"
-let shift_uv = shift * 1e6
-echo "offset_shift_uv = $&shift_uv"
+let vid = v(inp) - v(inn)
+let supply = v(vdd)
+wrdata psrr.txt vod vid supply
 .endc
 .end

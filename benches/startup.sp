@@ -18,10 +18,17 @@ xdut vdd 0 inp inn outp outn ph1 ph2 vdd 0 0 0 0 0 0 0 0 0 0 novrip
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vdd) v(outp) v(outn)
+* full precision, so that time steps under 0.1 ps stay apart
+set numdgt=15
+save i(vdd) v(vdd) v(outp) v(outn) v(xdut.xcore.bias_ok) v(xdut.xcore.xbias.degenerate)
 run
 let idd = -i(vdd)
 let vcm = (v(outp) + v(outn)) / 2
-wrdata startup.txt idd vcm
+let vod = v(outp) - v(outn)
+let bias_ok = v(xdut.xcore.bias_ok)
+* the constant-gm core's degeneration drop is proportional to the bias current
+let bias_sense = v(xdut.xcore.xbias.degenerate)
+let supply = v(vdd)
+wrdata startup.txt idd vcm vod bias_ok bias_sense supply
 .endc
 .end

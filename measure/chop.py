@@ -1,4 +1,4 @@
-"""Chop bench figures: gain, offset and ripple referred to the input, settling time."""
+"""Chop bench figures: gain, offset and ripple referred to the input, settling time, output common mode."""
 
 import math
 import os
@@ -45,16 +45,24 @@ def chop_figures(t, vod, vid, schedule):
     }
 
 
+def common_mode_mv(t, vcm, schedule):
+    """Output common mode over the offset's window, less vdd/2, in mV and signed."""
+    if schedule["vdd"] <= 0:
+        raise MeasureError(f"supply of {schedule['vdd']} V is not positive")
+    return (mean_over(t, vcm, schedule["t_final"], schedule["t_step"]) - schedule["vdd"] / 2) * 1e3
+
+
 def read_run(folder):
-    """The chop record of one run and the schedule of its deck."""
-    schedule = deck_params(os.path.join(folder, "run.sp"), ["t_final", "t_step", "t_gain", "t_stop"])
-    table = read_table(os.path.join(folder, "chop.txt"), ["vod", "vid"])
+    """The chop record of one run and the schedule of its deck, with the corner's supply."""
+    schedule = deck_params(os.path.join(folder, "run.sp"), ["t_final", "t_step", "t_gain", "t_stop", "vdd"])
+    table = read_table(os.path.join(folder, "chop.txt"), ["vod", "vid", "vcm"])
     return table, schedule
 
 
 def main():
     table, schedule = read_run(run_dir())
     figures = chop_figures(table["scale"], table["vod"], table["vid"], schedule)
+    figures["out_cm_mv"] = common_mode_mv(table["scale"], table["vcm"], schedule)
     for name, value in figures.items():
         print_figure(name, value)
 

@@ -36,7 +36,10 @@ def phase_margin(freq, real, imag):
     share = math.log(magnitude[low]) / (math.log(magnitude[low]) - math.log(magnitude[high]))
     crossing = math.exp(math.log(freq[low]) + share * (math.log(freq[high]) - math.log(freq[low])))
     phase_at = phase[low - peak] + share * (phase[high - peak] - phase[low - peak])
-    return crossing, 180.0 + phase_at
+    # A coarse grid can unwrap a fast phase drop the wrong way round, so the margin is
+    # folded into -180 to 180 degrees; a margin above 180 would pass any row.
+    margin = (180.0 + phase_at + 180.0) % 360.0 - 180.0
+    return crossing, margin
 
 
 def worst_margin(results):

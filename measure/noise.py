@@ -1,4 +1,4 @@
-"""Noise figure: 1.2 times the white floor of .noise with the choppers held, the switches' share and the bridge's noise."""
+"""Noise figure: 1.2 times the thermal floor at 1 kHz from .noise with the choppers held, the switches' share and the bridge's noise."""
 
 import argparse
 import math
@@ -7,12 +7,16 @@ import re
 import sys
 
 from measure.deck import deck_temperature, print_figure, run_dir, run_main
-from measure.waveform import MeasureError, read_table, white_floor
+from measure.waveform import MeasureError, read_table
 
 FOLDING = 1.2
-FIT_BAND = (10.0, 10e3)
 BOLTZMANN = 1.380649e-23
 BRIDGE_OHMS = 5e3
+# the device terms must add up to the total within this share of its power
+BALANCE = 0.01
+
+DEVICE_TOTAL = re.compile(r"^onoise\.m\.\S*msky130_fd_pr__\w+$")
+RESISTOR_TOTAL = re.compile(r"^onoise_r[.\w]*$")
 
 
 def read_row(path):
@@ -23,7 +27,31 @@ def read_row(path):
     return {name: float(column[0]) for name, column in table.items() if name != "scale"}
 
 
-DEVICE_TOTAL = re.compile(r"^onoise\.m\.\S*msky130_fd_pr__\w+$")
+def is_total(name):
+    if DEVICE_TOTAL.match(name):
+        return True
+    return bool(RESISTOR_TOTAL.match(name)) and not name.endswith(("_thermal", "_1overf"))
+
+
+def thermal_floor(devices):
+    """Output noise density less every device's flicker term, in V/rtHz.
+
+    Each device lists its total beside its parts (MOSFETs .1overf, resistors _1overf); the
+    totals must add up in power to onoise_spectrum, or the list is not the whole circuit's.
+    """
+    if "onoise_spectrum" not in devices:
+        raise MeasureError("the device list has no onoise_spectrum")
+    total = devices["onoise_spectrum"] ** 2
+    totals = sum(value**2 for name, value in devices.items() if is_total(name))
+    if abs(totals - total) > BALANCE * total:
+        raise MeasureError(f"device totals add up to {math.sqrt(totals):.4g} V/rtHz, not {math.sqrt(total):.4g}")
+    flicker_names = [name for name in devices if name.endswith((".1overf", "_1overf"))]
+    if not flicker_names:
+        raise MeasureError("the device list has no flicker terms")
+    white = total - sum(devices[name] ** 2 for name in flicker_names)
+    if white <= 0:
+        raise MeasureError("no thermal noise is left after the flicker terms")
+    return math.sqrt(white)
 
 
 def switch_density(devices, pattern):
@@ -42,36 +70,83 @@ def switch_density(devices, pattern):
     return math.sqrt(power), count
 
 
+def gated_devices(netlist, cell, gates):
+    """Names of the MOSFETs of subcircuit cell whose gate is one of gates, lower case.
+
+    The schematic and Magic's extraction name the devices differently (xstraight_a, x32),
+    so the switches are found by their gate nets in the netlist that the run simulated.
+    """
+    names = []
+    inside = False
+    found = False
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1] == cell
+            found = found or inside
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword[0] in "xm" and len(words) >= 6 and "fet" in words[5]:
+            if words[2] in gates:
+                names.append(keyword)
+    if not found:
+        raise MeasureError(f"the netlist has no subcircuit {cell}")
+    if not names:
+        raise MeasureError(f"no MOSFET of {cell} has its gate on {', '.join(gates)}")
+    return names
+
+
+def switch_pattern(netlist, cell, gates, instances):
+    """A pattern for switch_density: the gated devices of cell under the instances named by a pattern."""
+    names = gated_devices(netlist, cell, gates)
+    return f"{instances}({'|'.join(re.escape(name) for name in names)})[.]m"
+
+
 def bridge_density(kelvin):
     """Thermal noise of the bridge seen across its outputs: two arms of 2.5 kOhm."""
     return math.sqrt(4 * BOLTZMANN * kelvin * BRIDGE_OHMS)
 
 
+def noise_figures(devices, switches_pattern, kelvin):
+    for name in ("inoise_spectrum", "onoise_spectrum"):
+        if devices.get(name, 0.0) <= 0:
+            raise MeasureError(f"the device list has no positive {name}")
+    gain = devices["onoise_spectrum"] / devices["inoise_spectrum"]
+    floor = thermal_floor(devices) / gain
+    switches, count = switch_density(devices, switches_pattern)
+    switches /= gain
+    return {
+        "noise_nv": FOLDING * floor * 1e9,
+        "floor_nv": floor * 1e9,
+        "at_1k_nv": devices["inoise_spectrum"] * 1e9,
+        "switches_nv": switches * 1e9,
+        "switch_devices": count,
+        "switch_share_pct": 100 * switches**2 / floor**2,
+        "bridge_nv": bridge_density(kelvin) * 1e9,
+    }
+
+
 def main(argv):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--switches", required=True, help="regular expression naming the input chopper devices")
+    parser.add_argument("--cell", required=True, help="subcircuit that holds the input chopper")
+    parser.add_argument("--gates", required=True, help="the chopper's clock nets, with commas between them")
+    parser.add_argument("--instances", required=True, help="regular expression naming that cell's instances")
     args = parser.parse_args(argv)
 
     folder = run_dir()
-    spectrum = read_table(os.path.join(folder, "noise.txt"), ["inoise_spectrum"])
-    floor = white_floor(spectrum["scale"], spectrum["inoise_spectrum"], *FIT_BAND)
-
+    try:
+        with open(os.path.join(folder, "cells.spice")) as handle:
+            netlist = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read the run's netlist: {error}") from error
+    pattern = switch_pattern(netlist, args.cell, args.gates.split(","), args.instances)
     devices = read_row(os.path.join(folder, "noise_devices.txt"))
-    for name in ("inoise_spectrum", "onoise_spectrum"):
-        if name not in devices:
-            raise MeasureError(f"noise_devices.txt has no {name}")
-    gain = devices["onoise_spectrum"] / devices["inoise_spectrum"]
-    switches, count = switch_density(devices, args.switches)
-    switches /= gain
-
     kelvin = deck_temperature(os.path.join(folder, "run.sp")) + 273.15
-    print_figure("noise_nv", FOLDING * floor * 1e9)
-    print_figure("floor_nv", floor * 1e9)
-    print_figure("at_1k_nv", devices["inoise_spectrum"] * 1e9)
-    print_figure("switches_nv", switches * 1e9)
-    print_figure("switch_devices", count)
-    print_figure("switch_share_pct", 100 * switches**2 / floor**2)
-    print_figure("bridge_nv", bridge_density(kelvin) * 1e9)
+    for name, value in noise_figures(devices, pattern, kelvin).items():
+        print_figure(name, value)
 
 
 if __name__ == "__main__":

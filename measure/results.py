@@ -1,6 +1,7 @@
-"""Per-corner results table for the README, from the values.csv that a signoff run leaves."""
+"""Per-corner results table for the README, from the values.csv that a signoff run leaves, with each row's netlist."""
 
 import csv
+import math
 import sys
 import tomllib
 
@@ -11,10 +12,19 @@ CORNERS = ("tt", "slow_cold", "fast_hot")
 
 
 def read_limits(path):
-    with open(path, "rb") as handle:
-        limits = tomllib.load(handle)
+    """The [[spec]] rows of a configuration and of the files it includes, paths from the project's root."""
+    try:
+        with open(path, "rb") as handle:
+            limits = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
     rows = {}
+    included = limits.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        rows.update(read_limits(name))
     for spec in limits.get("spec", []):
+        if spec["name"] in rows:
+            raise MeasureError(f"{path}: row {spec['name']} is defined twice")
         rows[spec["name"]] = spec
     if not rows:
         raise MeasureError(f"{path}: no [[spec]] rows")
@@ -36,26 +46,43 @@ def margin(value, spec):
 def worst_by_corner(values, spec):
     """The value of each corner with the least margin to the row's limits."""
     worst = {}
-    for corner, value in values:
+    for corner, value, *_ in values:
         if corner not in worst or margin(value, spec) < margin(worst[corner], spec):
             worst[corner] = value
     return worst
 
 
+def sources(values):
+    """The netlists that a row's values come from, such as schematic or extracted."""
+    return ", ".join(sorted({netlist for _, _, netlist in values})) or "not run"
+
+
 def read_values(path):
+    """Values of each row as (corner, value, netlist); a value or netlist that does not read fails."""
     try:
         with open(path, newline="") as handle:
             records = list(csv.DictReader(handle))
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
+    if not records:
+        raise MeasureError(f"{path}: no values")
     values = {}
-    for record in records:
+    for number, record in enumerate(records, start=2):
         try:
-            value = float(record["value"])
-        except (KeyError, TypeError, ValueError):
-            continue
-        corner = record["where"].split()[0]
-        values.setdefault(record["row"], []).append((corner, value))
+            row, where, text, netlist = record["row"], record["where"], record["value"], record["netlist"]
+        except KeyError as error:
+            raise MeasureError(f"{path}: no column {error}") from error
+        if None in (row, where, text, netlist):
+            raise MeasureError(f"{path}:{number}: short line")
+        try:
+            value = float(text)
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: value {text!r} of row {row} is not a number") from error
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}:{number}: value {text!r} of row {row} is not finite")
+        if not where.split() or not netlist.strip():
+            raise MeasureError(f"{path}:{number}: row {row} names no corner or no netlist")
+        values.setdefault(row, []).append((where.split()[0], value, netlist.strip()))
     return values
 
 
@@ -69,9 +96,10 @@ def limit_text(spec):
 
 
 def table(limits, values):
-    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
+    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Netlist |", "|---|---|" + "---|" * (len(CORNERS) + 1)]
     for name, spec in limits.items():
-        worst = worst_by_corner(values.get(name, []), spec)
+        row_values = values.get(name, [])
+        worst = worst_by_corner(row_values, spec)
         cells = []
         for corner in CORNERS:
             if corner in worst:
@@ -81,13 +109,13 @@ def table(limits, values):
             else:
                 cells.append("not run")
         label = name + (" (stretch)" if spec.get("stretch") else "")
-        lines.append(f"| {label} | {limit_text(spec)} | " + " | ".join(cells) + " |")
+        lines.append(f"| {label} | {limit_text(spec)} | " + " | ".join(cells) + f" | {sources(row_values)} |")
     return "\n".join(lines)
 
 
 def main(argv):
     if len(argv) != 2:
-        raise MeasureError("usage: python3 -m measure.results LIMITS.toml values.csv")
+        raise MeasureError("usage: python3 -m measure.results CONFIG.toml values.csv")
     print(table(read_limits(argv[0]), read_values(argv[1])))
 
 

@@ -161,25 +161,3 @@ def delay_removed_error_pct(t, out, reference, t0, t1, max_delay, step=50e-9):
     if rms_reference == 0:
         raise MeasureError("the reference is zero over the window")
     return 100.0 * rms_error / rms_reference, delay
-
-
-def white_floor(freq, density, f_low, f_high):
-    """White floor of a noise density from a two-term fit S = a + b/f between f_low and f_high.
-
-    density is in V/rtHz; the fit is done on the power density, each point
-    weighted by its own size, and sqrt(a) is returned in V/rtHz.
-    """
-    freq = np.asarray(freq, dtype=float)
-    density = np.asarray(density, dtype=float)
-    band = (freq >= f_low) & (freq <= f_high)
-    if np.count_nonzero(band) < 5:
-        raise MeasureError("fewer than five points in the fit band")
-    power = density**2
-    if not np.all(np.isfinite(density[band])) or np.any(density[band] <= 0):
-        raise MeasureError("noise density is not positive and finite in the fit band")
-    weight = 1.0 / power[band]
-    design = np.column_stack((np.ones(np.count_nonzero(band)), 1.0 / freq[band])) * weight[:, None]
-    (white, flicker), *_ = np.linalg.lstsq(design, power[band] * weight, rcond=None)
-    if white <= 0:
-        raise MeasureError("the fit gives no positive white floor")
-    return math.sqrt(white)

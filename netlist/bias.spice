@@ -10,7 +10,10 @@ xcore_p2 pcore pcore vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=4 ad=1.16 as
 
 * start-up
 xstart_pull start vss vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, LVT so that it pulls up at low supply
-xstart_sense start ncore vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The sense device is wide so that start sits at ground once the core runs. A start node
+* left halfway up keeps the kick partly on, and with fast nfets kick and core then ring
+* at 20 to 30 MHz through the cascode gates.
+xstart_sense start ncore vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ eight times the kick
 xstart_kick pcore start vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ready flag
@@ -39,8 +42,9 @@ xncas ncas ncas_diode vss sky130_fd_pr__res_high_po w=0.35 l=130 $ leaves about 
 xdiode_ncas ncas_diode ncas_diode vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one cascode finger
 
 * PMOS cascode gate
-xpcas vdd pcas_source vss sky130_fd_pr__res_high_po w=0.35 l=300 $ leaves about 0.6 V across the folding sources at tt
-xdiode_pcas pcas pcas pcas_source vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one cascode finger, same body bias
+xdiode_pcas_1 pcas_stack1 pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three folding source fingers in series at six times their current density
+xdiode_pcas_2 pcas_stack2 pcas pcas_stack1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdiode_pcas_3 pcas pcas pcas_stack2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsink_pcas pcas ncore vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 $ 2 uA
 
 * output stage loads

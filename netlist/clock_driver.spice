@@ -14,20 +14,18 @@ xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.
 xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
 
-* True and complement of one phase. Both chains are the same cell, so the gap
+* One phase for the input choppers' nfets. Both chains are the same cell, so the gap
 * between the bench's phases passes through unchanged.
-.subckt clock_driver_phase in out outb vdd vss
+.subckt clock_driver_phase in out vdd vss
 xinput in inb vdd vss clock_driver_inv wn=0.5 wp=1
-xsplit inb buffered vdd vss clock_driver_inv wn=0.5 wp=1
-xout inb out vdd vss clock_driver_inv wn=1 wp=2 $ 150 fF in about 1 ns
-xoutb buffered outb vdd vss clock_driver_inv wn=1 wp=2
+xout inb out vdd vss clock_driver_inv wn=1 wp=2 $ 110 fF of switch gates in about 1 ns
 .ends
 
-.subckt clock_driver ph1 ph2 c1 c1b c2 c2b d db vdd vss
+.subckt clock_driver ph1 ph2 c1 c2 d db vdd vss
 
 * input chopper phases
-xphase1 ph1 c1 c1b vdd vss clock_driver_phase
-xphase2 ph2 c2 c2b vdd vss clock_driver_phase
+xphase1 ph1 c1 vdd vss clock_driver_phase
+xphase2 ph2 c2 vdd vss clock_driver_phase
 
 * current chopper phase
 xinput ph1 ph1b vdd vss clock_driver_inv wn=0.5 wp=1

@@ -16,15 +16,27 @@ xbottom_4 bottom_4 vss vss sky130_fd_pr__res_high_po w=0.35 l=96
 * degenerated pair
 * Only the sense side feeds the control diode. A low cm therefore takes the folding
 * current to zero, and outputs that start at ground recover instead of latching.
-xsense ctl cm source_sense vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xreference mirror reference source_reference vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdegeneration source_sense source_reference vss sky130_fd_pr__res_high_po w=0.35 l=80 $ sets the common-mode loop's bandwidth
-xtail_sense source_sense nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ 4 uA
-xtail_reference source_reference nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+xsense ctl cm source_sense vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16 $ the input pairs' current density, so that its tail sits where theirs do
+xreference mirror reference source_reference vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+xdegeneration source_sense source_reference vss sky130_fd_pr__res_high_po w=0.35 l=110 $ sets the common-mode loop's bandwidth
+xtail_sense source_sense nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 nf=3 ad=1.74 as=1.74 pd=13.74 ps=13.74 $ 3 uA, a quarter below the control diode's share so that the slow path always adds
+xtail_reference source_reference nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 nf=3 ad=1.74 as=1.74 pd=13.74 ps=13.74
+
+* slow integrating path
+* The degenerated pair alone leaves the common mode off by the folding current's mismatch
+* over its transconductance, so this path integrates the error away. A low cm turns it off too.
+xslow_sense slow_mirror cm slow_tail vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion at 50 nA, long against the drain voltage difference
+xslow_reference slow reference slow_tail vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xslow_tail slow_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 0.1 uA, sets the slew with the capacitor
+xslow_mirror_diode slow_mirror slow_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xslow_mirror slow slow_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xslow_integrate slow vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, zero about a decade below the crossover
+xslow_sink ctl slow slow_source vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1 uA
+xslow_degeneration slow_source vss vss sky130_fd_pr__res_high_po w=0.35 l=220 $ 200 kOhm, lowers the sink's gain
 
 * loads
-xcontrol_diode ctl ctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the folding sources mirror it
-xmirror_diode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcontrol_diode ctl ctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32 $ the folding sources mirror it
+xmirror_diode mirror mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
 
 * wire loads
 cw_reference reference vss 10f
@@ -32,4 +44,6 @@ cw_source_sense source_sense vss 10f
 cw_source_reference source_reference vss 10f
 cw_ctl ctl vss 10f
 cw_mirror mirror vss 10f
+cw_slow_mirror slow_mirror vss 10f
+cw_slow_tail slow_tail vss 10f
 .ends

@@ -7,12 +7,12 @@ xp a onb b vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps
 .subckt folded_cascode fp fn op on d db ctl pcas ncas nbias vdd vss
 
 * folding sources
-xfold_p fp ctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 nf=6 ad=3.48 as=3.48 pd=27.48 ps=27.48 $ six times the control diode, about 0.45 V overdrive
-xfold_n fn ctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=4 nf=6 ad=3.48 as=3.48 pd=27.48 ps=27.48
+xfold_p fp ctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=52 l=4 nf=26 ad=15.08 as=15.08 pd=119.08 ps=119.08 $ 6.5 times the control diode for the 26 uA of pairs, sink and Gm5, Vdsat about 0.26 V at tt so that 1.6 V leaves room
+xfold_n fn ctl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=52 l=4 nf=26 ad=15.08 as=15.08 pd=119.08 ps=119.08
 
 * cascodes
-xpcas_a branch_a pcas fp vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ LVT for headroom under the folding nodes
-xpcas_b branch_b pcas fn vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xpcas_a branch_a pcas fp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32 $ LVT for headroom under the folding nodes, long for gain at 125 C
+xpcas_b branch_b pcas fn vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 xncas_a branch_a ncas sink_a vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xncas_b branch_b ncas sink_b vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 

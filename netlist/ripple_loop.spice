@@ -146,9 +146,9 @@ xshort_p int_p run int_n vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.122 a
 * The fp device takes its gate from int_n because an excess current into fp drives int_n up.
 xgm5_p fp int_n gm5_p vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xgm5_n fn int_p gm5_n vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xgm5_degenerate gm5_p gm5_n vss sky130_fd_pr__res_high_po w=0.35 l=290 $ gm5 near 5 uS
-xgm5_tail_p gm5_p nbias vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=4 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ 1.75 uA
-xgm5_tail_n gm5_n nbias vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=4 ad=1.015 as=1.015 pd=7.58 ps=7.58 $ 1.75 uA
+xgm5_degenerate gm5_p gm5_n vss sky130_fd_pr__res_high_po w=0.35 l=145 $ gm5 near 6 uS, so that the integrator holds half the voltage for the same correction
+xgm5_tail_p gm5_p nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA, a copy of the bias diode
+xgm5_tail_n gm5_n nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA, a copy of the bias diode
 
 * wire loads
 cw_sense_p sense_p vss 10f

@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from measure.chop import chop_figures
+from measure import chop, function
+from measure.chop import chop_figures, common_mode_mv, read_run
 from measure.deck import deck_params, spice_number
 from measure.waveform import MeasureError
 
@@ -36,6 +37,7 @@ def test_gain_of_fifty_is_not_forty_db():
     assert figures["gain_db"] == pytest.approx(20 * math.log10(50), abs=1e-3)
     # offset and ripple are referred by the measured gain, so they stay put
     assert figures["offset_uv"] == pytest.approx(8.0, abs=0.05)
+    assert figures["ripple_uv"] == pytest.approx(3.0 * 8 / math.pi**2, rel=0.01)
 
 
 def test_offset_sign_is_kept_beside_its_size():
@@ -79,3 +81,99 @@ def test_deck_params_reads_the_last_definition(tmp_path):
         deck_params(str(deck), ["t_gain"])
     with pytest.raises(MeasureError):
         deck_params(str(tmp_path / "missing.sp"), ["tramp"])
+
+
+# output common mode
+
+SUPPLY = dict(SCHEDULE, vdd=1.8)
+
+
+def common_mode_record(level):
+    t = np.linspace(0.0, 2.0e-3, 20001)
+    # a chopping-rate wobble averages out over the whole periods of the window
+    return t, level + 5e-3 * np.sin(2 * math.pi * t / PERIOD) + 0.2 * (t > 1.45e-3)
+
+
+def test_output_common_mode_is_signed_against_half_the_supply():
+    assert common_mode_mv(*common_mode_record(0.912), SUPPLY) == pytest.approx(12.0, abs=0.01)
+    assert common_mode_mv(*common_mode_record(0.880), SUPPLY) == pytest.approx(-20.0, abs=0.01)
+    assert common_mode_mv(*common_mode_record(0.912), dict(SCHEDULE, vdd=1.6)) == pytest.approx(112.0, abs=0.01)
+
+
+def test_output_common_mode_refuses_a_missing_supply():
+    with pytest.raises(MeasureError):
+        common_mode_mv(*common_mode_record(0.9), dict(SCHEDULE, vdd=0.0))
+
+
+# main paths, from a run folder
+
+CHOP_DECK = ".param vdd=1.8\n.param tramp=10u\n.param t_final=1.2m t_step=1.4m t_step_end=1.5m t_gain=1.6m t_stop=2.0m\n"
+
+
+def write_chop_run(folder, gain=100.0, level=0.95, columns=("vod", "vid", "vcm")):
+    t, vod, vid = record(gain=gain)
+    t, vod, vid = t[::10], vod[::10], vid[::10]
+    vcm = np.full_like(t, level)
+    data = {"vod": vod, "vid": vid, "vcm": vcm}
+    (folder / "run.sp").write_text(CHOP_DECK)
+    lines = [" ".join(("time",) + columns)]
+    lines += [" ".join(f"{value:.12e}" for value in (t[index],) + tuple(data[name][index] for name in columns))
+              for index in range(len(t))]
+    (folder / "chop.txt").write_text("\n".join(lines) + "\n")
+
+
+def printed(text):
+    figures = {}
+    for line in text.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return figures
+
+
+def test_chop_main_prints_every_figure(tmp_path, monkeypatch, capsys):
+    write_chop_run(tmp_path, gain=50.0)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    chop.main()
+    figures = printed(capsys.readouterr().out)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(50), abs=1e-3)
+    assert figures["ripple_uv"] == pytest.approx(3.0 * 8 / math.pi**2, rel=0.01)
+    assert figures["out_cm_mv"] == pytest.approx(50.0, abs=0.01)
+
+
+def test_chop_run_without_common_mode_or_supply_is_refused(tmp_path):
+    write_chop_run(tmp_path, columns=("vod", "vid"))
+    with pytest.raises(MeasureError):
+        read_run(str(tmp_path))
+    write_chop_run(tmp_path)
+    (tmp_path / "run.sp").write_text(CHOP_DECK.replace(".param vdd=1.8\n", ""))
+    with pytest.raises(MeasureError):
+        read_run(str(tmp_path))
+
+
+def write_function_run(folder, gain):
+    t = np.arange(0.0, 2.0e-3, 100e-9)
+    vsig = 5e-3 * np.sin(2 * math.pi * 1e3 * (t - 0.5e-3)) * (t > 0.5e-3)
+    vod = gain * np.interp(t - 4e-6, t, vsig)
+    (folder / "run.sp").write_text(".param t_signal=0.5m t_measure=1.0m t_stop=2.0m\n")
+    rows = "\n".join(f"{a:.12e} {b:.12e} {c:.12e}" for a, b, c in zip(t, vod, vsig))
+    (folder / "fn.txt").write_text("time vod vsig\n" + rows + "\n")
+
+
+def test_function_main_compares_against_a_gain_of_one_hundred(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write_function_run(tmp_path, 100.0)
+    function.main()
+    figures = printed(capsys.readouterr().out)
+    assert figures["error_pct"] < 0.1
+    assert figures["delay_us"] == pytest.approx(4.0, abs=0.1)
+
+    write_function_run(tmp_path, 50.0)
+    function.main()
+    assert printed(capsys.readouterr().out)["error_pct"] == pytest.approx(50.0, abs=0.1)
+
+
+def test_function_main_refuses_a_missing_record(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (tmp_path / "run.sp").write_text(".param t_measure=1.0m t_stop=2.0m\n")
+    with pytest.raises(MeasureError):
+        function.main()

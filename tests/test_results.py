@@ -1,6 +1,6 @@
 import pytest
 
-from measure.results import margin, read_values, table, worst_by_corner
+from measure.results import margin, read_limits, read_values, table, worst_by_corner
 from measure.waveform import MeasureError
 
 GAIN = {"name": "gain", "min": 39.7, "max": 40.3, "unit": "dB"}
@@ -29,11 +29,48 @@ def test_row_without_limit_is_refused():
         margin(1.0, {"name": "odd"})
 
 
-def test_table_names_unrun_corners(tmp_path):
+def test_table_names_unrun_corners_and_the_netlist(tmp_path):
     path = tmp_path / "values.csv"
-    path.write_text("row,where,value,unit,netlist\noffset,tt sample 1,4.5,uV,schematic\noffset,tt sample 2,bad,uV,schematic\n")
+    path.write_text("row,where,value,unit,netlist\noffset,tt sample 1,4.5,uV,schematic\noffset,tt sample 2,6.5,uV,schematic\n")
     text = table({"offset": OFFSET}, read_values(str(path)))
-    assert "| offset | at most 15 uV | 4.5 | not run | not run |" in text
+    assert "| offset | at most 15 uV | 6.5 | not run | not run | schematic |" in text
+
+
+def test_mixed_netlists_are_both_named(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\noffset,tt,4.5,uV,extracted\noffset,fast_hot,6.5,uV,schematic\n")
+    text = table({"offset": OFFSET}, read_values(str(path)))
+    assert text.endswith("| offset | at most 15 uV | 4.5 | not run | 6.5 | extracted, schematic |")
+
+
+def test_row_without_values_is_not_run():
+    text = table({"offset": OFFSET}, {})
+    assert text.endswith("| offset | at most 15 uV | not run | not run | not run | not run |")
+
+
+@pytest.mark.parametrize(
+    "line",
+    [
+        "offset,tt sample 2,bad,uV,schematic",
+        "offset,tt sample 2,,uV,schematic",
+        "offset,tt sample 2,nan,uV,schematic",
+        "offset,tt sample 2,4.5,uV,",
+        "offset,,4.5,uV,schematic",
+        "offset,tt sample 2,4.5",
+    ],
+)
+def test_garbled_value_or_netlist_fails(tmp_path, line):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\noffset,tt sample 1,4.5,uV,schematic\n" + line + "\n")
+    with pytest.raises(MeasureError):
+        read_values(str(path))
+
+
+def test_values_file_without_netlist_column_fails(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit\noffset,tt,4.5,uV\n")
+    with pytest.raises(MeasureError):
+        read_values(str(path))
 
 
 def test_missing_values_file_is_refused(tmp_path):
@@ -46,4 +83,16 @@ def test_corners_outside_the_row_are_named_so(tmp_path):
     path.write_text("row,where,value,unit,netlist\nsupply_current,tt,181.8,uA,schematic\n")
     spec = {"name": "supply_current", "max": 300, "unit": "uA", "corners": ["tt"]}
     text = table({"supply_current": spec}, read_values(str(path)))
-    assert "| 181.8 | not a corner of the row | not a corner of the row |" in text
+    assert "| 181.8 | not a corner of the row | not a corner of the row | schematic |" in text
+
+
+def test_limits_follow_the_include(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "locked.toml").write_text('[[spec]]\nname = "offset"\nmax = 15\n')
+    (tmp_path / "config.toml").write_text('include = "locked.toml"\n\n[[spec]]\nname = "out_cm"\nmin = -15\nmax = 15\n')
+    assert list(read_limits("config.toml")) == ["offset", "out_cm"]
+    (tmp_path / "twice.toml").write_text('include = "locked.toml"\n\n[[spec]]\nname = "offset"\nmax = 5\n')
+    with pytest.raises(MeasureError):
+        read_limits("twice.toml")
+    with pytest.raises(MeasureError):
+        read_limits("none.toml")

@@ -11,7 +11,6 @@ from measure.waveform import (
     read_table,
     settling_time,
     tone_amplitude,
-    white_floor,
 )
 
 F_CHOP = 50e3
@@ -196,28 +195,3 @@ def test_delay_fit_refuses_a_search_before_the_record():
     t, out, reference = sine_record()
     with pytest.raises(MeasureError):
         delay_removed_error_pct(t, out, reference, 10e-6, 3e-3, 50e-6)
-
-
-# noise fit
-
-
-def test_white_floor_of_a_two_term_spectrum():
-    freq = np.logspace(0, 5, 60)
-    density = np.sqrt((25e-9) ** 2 + (400e-9) ** 2 * 10.0 / freq)
-    assert white_floor(freq, density, 10, 1e5) == pytest.approx(25e-9, rel=0.01)
-
-
-def test_white_floor_is_the_floor_not_the_corner_value():
-    freq = np.logspace(0, 5, 60)
-    low = np.sqrt((20e-9) ** 2 + (1e-6) ** 2 * 1.0 / freq)
-    high = np.sqrt((40e-9) ** 2 + (1e-6) ** 2 * 1.0 / freq)
-    assert white_floor(freq, low, 10, 1e5) == pytest.approx(20e-9, rel=0.01)
-    assert white_floor(freq, high, 10, 1e5) == pytest.approx(40e-9, rel=0.01)
-
-
-def test_white_floor_refuses_bad_spectra():
-    freq = np.logspace(0, 5, 60)
-    with pytest.raises(MeasureError):
-        white_floor(freq, -np.ones(60) * 1e-9, 10, 1e5)
-    with pytest.raises(MeasureError):
-        white_floor(freq, np.ones(60) * 1e-9, 1e6, 1e7)

@@ -12,7 +12,7 @@ vdd vdd 0 {vdd}
 vbridge br 0 {vdd}
 
 * summing nodes forced 0.3 V above their operating point (0.82 V at tt) at t = 0
-.ic v(xdut.xrrl.sum_p)=1.12 v(xdut.xrrl.sum_n)=1.12
+.ic v(xdut.xcore.xrrl.sum_p)=1.12 v(xdut.xcore.xrrl.sum_n)=1.12
 
 * half the bridge step in series with each arm
 vsigp inp bp pwl(0 0 {t_step} 0 {t_step_end} {vstep/2})
@@ -24,14 +24,17 @@ xdut vdd 0 inp inn outp outn ph1 ph2 vdd 0 0 0 0 0 0 0 0 0 0 novrip
 .control
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(inp) v(inn) v(xdut.xrrl.sum_p) v(xdut.xrrl.sum_n) v(xdut.xrrl.int_p) v(xdut.xrrl.int_n)
+* full precision, so that time steps under 0.1 ps stay apart
+set numdgt=15
+save v(outp) v(outn) v(inp) v(inn) v(xdut.xcore.xrrl.sum_p) v(xdut.xcore.xrrl.sum_n) v(xdut.xcore.xrrl.int_p) v(xdut.xcore.xrrl.int_n)
 tran 20n 2.0m 0 100n
 let vod = v(outp) - v(outn)
 let vid = v(inp) - v(inn)
-wrdata chop.txt vod vid
+let vcm = (v(outp) + v(outn)) / 2
+wrdata chop.txt vod vid vcm
 * summing-node common mode and integrator output over the start
-let sum_cm = (v(xdut.xrrl.sum_p) + v(xdut.xrrl.sum_n)) / 2
-let int_dm = v(xdut.xrrl.int_p) - v(xdut.xrrl.int_n)
+let sum_cm = (v(xdut.xcore.xrrl.sum_p) + v(xdut.xcore.xrrl.sum_n)) / 2
+let int_dm = v(xdut.xcore.xrrl.int_p) - v(xdut.xcore.xrrl.int_n)
 meas tran sum_cm_0 find sum_cm at=0
 meas tran sum_cm_10u find sum_cm at=10u
 meas tran sum_cm_100u find sum_cm at=100u

@@ -21,13 +21,15 @@ xdut vdd 0 inp inn outp outn ph1 ph2 vdd vdd 0 vdd vdd vdd vdd vdd vdd 0 0 novri
 .control
 set wr_singlescale
 set wr_vecnames
+* full precision, so that time steps under 0.1 ps stay apart
+set numdgt=15
 save v(outp) v(outn) v(inp) v(inn) v(bp) v(bn)
 tran 20n 2.0m 0 100n
 let vod = v(outp) - v(outn)
 * the imbalance is left out of vid so the offset figure is the residual after cancellation
 let vid = v(inp) - v(inn) - 10m
-wrdata chop.txt vod vid
 let vcm = (v(outp) + v(outn)) / 2
+wrdata chop.txt vod vid vcm
 meas tran out_cm avg vcm from=1.2m to=1.4m
 .endc
 .end
