@@ -13,7 +13,7 @@ VENV ?= build/venv
 PYTHON := $(CURDIR)/$(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup pytest signoff test main sim clean recorded plots psrr_floor drift sweep
+.PHONY: setup pytest signoff test main sim clean recorded crossings plots psrr_floor drift sweep
 
 setup: $(VENV)/ready
 
@@ -54,7 +54,8 @@ clean:
 
 # recorded runs of the design review's cases, outside CI; their figures go in doc/runs.md
 RUN_COPY := build/runs/integrator_offset
-recorded: setup
+recorded: setup layout
+	signoff sim -j 4 runs/recorded.toml gap_charge --corner tt,fast_hot --samples 10 --out build/runs/gap_charge
 	signoff sim -j 4 runs/recorded.toml chop_rail chop_sum_high chop_sum_low dac_cancel --corner tt --samples 0
 	signoff sim -j 4 runs/recorded.toml chop_rail chop_sum_high chop_sum_low --corner tt --samples 2 --out build/runs/seeded
 	signoff sim -j 2 signoff/novrip.toml chop --corner tt --samples 2 -D reltol=1e-5 --out build/runs/tight
@@ -63,6 +64,11 @@ recorded: setup
 	git ls-files | tar -cf - -T - | tar -xf - -C $(RUN_COPY)
 	cd $(RUN_COPY) && patch -p1 < tests/cases/runs/integrator_offset.patch
 	cd $(RUN_COPY) && signoff sim signoff/novrip.toml chop --corner tt --samples 0
+
+# each block's shortest bench at the crossings of the ranges, and the function at fs, cold, 2.0 V
+crossings: setup layout
+	-signoff sim -j 4 runs/recorded.toml stab loops noise supply --corner ss_hot_low,ff_cold_high,slow_cold_2v0,fast_hot_1v6 --samples 0 --out build/runs/crossings
+	signoff sim runs/recorded.toml fn --corner fs_cold_high --samples 0 --out build/runs/fs_cold_high
 
 # the PSRR bench's numerical floor: the same run at ten times tighter reltol
 psrr_floor: setup

@@ -95,13 +95,13 @@ Simulation of the first circuit showed that CH3 at the folding nodes leaves the 
    * - DR14
      - At ff, 125 C the PMOS cascode can fall into triode under a low F. On the earlier netlist the reviewer measured a held loop gain of 9 and a gain of 95 at 2.0 V and 1.6 V, and estimated σ ≈ 33 uV of offset from the output stage's own offset divided by the first stage's gain.
      - blocking
-     - Open. On the current netlist the fast_hot corner (2.0 V) gives a held loop gain of 48.6 dB and gains of 39.90 to 39.97 dB over 6 seeds. The 1.6 V case at ff and 125 C is a crossing that has not been run.
-     - crossings, pending
+     - Mended with DR21: wider folding sources and a PMOS cascode gate that follows their Vdsat. The held loop gain at ff, 125 C, 1.6 V is 48.8 dB.
+     - gain_fast_hot_low and gain_ss_hot_low rows over 6 seeds
    * - DR15
      - The output common mode settles above vdd/2: 73 mV at tt, 88 mV at fast_hot on the current netlist. The CMFB sense device carries a share of the folding current that differs from its tail current, and the difference flows through the degeneration.
      - serious
-     - Open. No row fails on it yet.
-     - output_common_mode, pending
+     - Mended with DR22: a slow integrating path in the CMFB.
+     - output_common_mode rows (within 15 mV of vdd/2) over 6 seeds
    * - DR16
      - The reviewer's copy of the common-mode loop bench no longer matched the ripple loop's ports, and with that part removed it read a non-monotonic loop gain at slow_cold and fast_hot. While integrating we also found that breaking the loop at the CMFB input alone leaves the second path, through Gm2's tail, closed inside the measurement, so the loop looked like positive feedback at DC.
      - serious
@@ -115,10 +115,102 @@ Simulation of the first circuit showed that CH3 at the folding nodes leaves the 
    * - DR18
      - The ripple loop suppresses less at fast_hot: 1.1 uA into fp left 4.0 uV of ripple at ff, 125 C, 2.0 V against 0.17 uV at tt.
      - minor
-     - Open. The ripple row holds at fast_hot with 4.3 uV at worst.
-     - ripple row; ripple_fast_hot, pending
+     - The 4.3 uV at fast_hot came from the charge left on the floating gates in the non-overlap gap (DR23), which is mended. The suppression at low supply is DR20.
+     - ripple rows, ripple_gap and ripple_fast_hot_low
    * - DR19
      - The plan still describes CH3 at F and CH3L, and its offset budget has no line for the output stage's offset over the first stage's gain.
      - minor
      - The README describes the circuit as built. The budget line is added when the model is written.
      - python_model, pending
+
+Review of the first circuit at the crossings
+---------------------------------------------
+
+The first circuit met every binding row at tt, slow_cold and fast_hot. A second review ran its benches at the crossings of the specified ranges (slow and cold at 2.0 V, fast and hot at 1.6 V, passives against transistors) and over more seeds, and read the measurements and benches. DR20 to DR25 are its findings on the circuit, DR26 to DR34 those on the measurements and benches. Each is kept as a row of our own configuration or a test, or stands in the pending list. The runs are in the project's Recorded runs, and the causes and fixes in Design failures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR20
+     - Over ten seeds at ff, 125 C, 1.6 V the ripple read 15.6 uV, the offset 13.1 uV and the gain 39.714 dB. The ripple loop's suppression falls with the main loop's gain.
+     - blocking
+     - The main loop's gain is restored (DR21), and Gm5's transconductance doubled, so the integrator holds less voltage.
+     - gain, offset, ripple and output_common_mode rows at fast_hot with vdd = 1.6 V over 6 seeds
+   * - DR21
+     - At 125 C and 1.6 V with low-R passives the gain read 39.73 to 39.76 dB against 39.7, and the held loop gain fell to 34.3 dB. The folding sources sat 50 to 100 mV from triode, and the cascode's vdd-referred bias drop grew with the same current.
+     - blocking
+     - Folding sources of 26 fingers against the control diode's 4, PMOS cascode gate from a stack of folding-source fingers, cascodes twice as long.
+     - corner ss_hot_low with the gain and function rows over 6 seeds; gain_fast_hot_low
+   * - DR22
+     - The output common mode settled 73 mV (tt) and 88 mV (fast_hot) above vdd/2, which costs swing at 1.6 V and runs Gm2's tail 0.5 to 1.2% above Gm1's.
+     - serious
+     - A slow integrating path in the CMFB, its zero a decade below the loop's crossover.
+     - output_common_mode rows, printed as chop.out_cm_mv
+   * - DR23
+     - In each non-overlap gap the pairs' gates float. The complementary switches' pfet carried five times the nfet's charge and opened later, so the gates jumped 109 mV together and kept a mismatch of about 1 mV apart. Over 20 seeds at tt the ripple spread to 8.0 uV.
+     - serious
+     - NMOS-only input switches and 0.5 pF hold capacitors on the gates. The error charge per gap fell from 12 to 2.3 fC (one sigma) at fast_hot.
+     - offset_gap and ripple_gap rows, gap of 50 and 200 ns, fast_hot over 6 seeds
+   * - DR24
+     - With ff process away from 125 C, and at fs, the folding nodes rang at 24 to 31 MHz with up to 170 mV, and the whole-circuit runs at fs did not finish in 40 minutes.
+     - serious
+     - A wider start-up sense device holds the start node at ground, and 1 pF at pcore keeps the bias core's own loop below unity gain.
+     - corner ff_cold_high with the stab, loops and function rows; fn at fs, −40 C, 2.0 V once, recorded
+   * - DR25
+     - On a 1 ms ramp bias_ok released the ripple loop's hold with the bias at 29 to 73% of its final current, and on the bias block alone it followed the supply from about 0.2 V.
+     - serious
+     - Open. The flag still follows the start-up device. A release at a supply threshold does not fit the corners, because the core's current rises about 15% per volt.
+     - bias_ok_release row, pending
+   * - DR26
+     - The start-up figure was judged against the record's own final values, so a dead or latched circuit passed.
+     - serious
+     - The figure fails unless the record ends at the operating point (supply current 100 to 300 uA, common mode within 10% of vdd/2, differential output within 20 mV).
+     - tests of the start-up measurement with a dead and a latched record
+   * - DR27
+     - The noise fit assumed a 1/f slope, which moves the floor by 12 to 22% on the kit's slopes.
+     - serious
+     - The floor is the devices' thermal part at 1 kHz, checked to add up to the output noise.
+     - tests of the noise measurement, including 1.2 dropped or doubled and the switch share inverted
+   * - DR28
+     - No test caught the ripple divided by a fixed 100, or a gain of 50 in the function measurement's main path.
+     - minor
+     - Tests added.
+     - tests of the chop and function measurements
+   * - DR29
+     - The integrator's loops ran on an ideal 2 uA source, and the CMFB loop in one held phase only.
+     - minor
+     - The integrator is biased from the bias block with CH4, the hold switches and Gm5's gate load in place, and the CMFB loop is read in both held phases.
+     - local_loops row
+   * - DR30
+     - The PSRR step took fast_hot to 2.1 V, and 141.9 dB at tt was an 8 nV shift.
+     - minor
+     - Steps toward mid-range, shift referred by the gain of the same run, the bench's floor printed beside it.
+     - psrr row (stretch), psrr_floor target
+   * - DR31
+     - The chop bench's final window cannot see a drift slower than about 5 uV/ms.
+     - minor
+     - One 10 ms run at fast_hot reads the offset in each millisecond.
+     - drift target, recorded
+   * - DR32
+     - The results table dropped a value that did not parse.
+     - minor
+     - It fails instead and takes each figure's netlist from the run.
+     - tests of the results table
+   * - DR33
+     - The block benches ran from no target, on an old feedback network and a diode in place of the ripple loop, and figures were quoted from them.
+     - minor
+     - Removed. The stability and loops benches include one instance list, novrip_core.
+     - stab and loops rows
+   * - DR34
+     - CI ran pip into Debian's own Python, which refuses it.
+     - minor
+     - Debian's python3-numpy and python3-pytest, and a virtual environment under build/.
+     - CI on a clean clone with an empty HOME
+
+A further review of the plan sent one more case: the mismatch of unchopped PMOS cascodes at the folding nodes gives a DC offset that can exceed 15 uV. It held for the plan as first written and is DR13 above, mended before that review by moving CH3 to the branch drains.

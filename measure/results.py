@@ -8,7 +8,7 @@ import tomllib
 from measure.deck import run_main
 from measure.waveform import MeasureError
 
-CORNERS = ("tt", "slow_cold", "fast_hot")
+CORNERS = ("tt", "slow_cold", "fast_hot", "ss_hot_low", "ff_cold_high")
 
 
 def read_limits(path):

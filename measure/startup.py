@@ -18,6 +18,10 @@ CURRENT_RANGE = (100e-6, 300e-6)
 COMMON_MODE_TOLERANCE = 0.10
 DIFFERENTIAL_LIMIT = 20e-3
 
+# bias_ok counts as high only this far above half the supply, so that a few pV of
+# leakage at the first sample, with the supply still at 0 V, is no release
+READY_MARGIN = 10e-3
+
 
 def final_window(t_stop):
     return t_stop - FINAL_PERIODS * PERIOD, t_stop
@@ -79,7 +83,7 @@ def bias_at_ready(t, bias_ok, supply, bias_sense, t_stop):
     counts as released as soon as it does. bias_sense is any voltage proportional to
     the bias current. Returns (percent, time).
     """
-    above = np.asarray(bias_ok) - np.asarray(supply) / 2
+    above = np.asarray(bias_ok) - np.asarray(supply) / 2 - READY_MARGIN
     if above[-1] <= 0:
         raise MeasureError("bias_ok is low at the end of the record")
     low = np.nonzero(above <= 0)[0]

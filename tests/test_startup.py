@@ -114,6 +114,18 @@ def test_bias_at_ready_takes_the_last_rise():
     assert percent == pytest.approx(75.0, abs=0.1)
 
 
+def test_bias_at_ready_ignores_leakage_before_the_supply_rises():
+    data = record(ready_at=0.4)
+    # a flag that follows the supply from the first sample, with a trace of leakage at 0 V
+    data["bias_ok"] = data["supply"] + 1e-20
+    percent, time = bias_at_ready(data["t"], data["bias_ok"], data["supply"], data["bias_sense"], T_STOP)
+    # it counts as high once it is 10 mV above half the supply, at 20 mV of supply
+    release = 0.02 / VDD * T_RAMP
+    assert time == pytest.approx(release, abs=2e-8)
+    # the record's bias follows the ramp with a 5 us lag
+    assert percent == pytest.approx(100 * 0.02 / VDD * (1 - np.exp(-release / 5e-6)), abs=0.01)
+
+
 def test_bias_at_ready_refuses_a_flag_that_never_rises_or_never_falls():
     data = record()
     with pytest.raises(MeasureError):

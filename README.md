@@ -2,7 +2,7 @@
 
 Novrip is a chopper-stabilized current-feedback instrumentation amplifier for a 5 kOhm pressure bridge, built from SKY130 1.8 V devices. It amplifies the bridge by 100 (40 dB) from a 1.6 to 2.0 V supply and keeps its residual input offset in the low microvolts from −40 to 125 C without trim. An AC-coupled ripple reduction loop nulls the input stage's offset current, so the chopping ripple never reaches the output, and a push-pull DAC in the feedback network can cancel the bridge's own imbalance.
 
-The whole amplifier exists as hand-written transistor netlists and does its job in ngspice at every corner. Nothing is drawn yet, and the configuration logic and the Python model are still to come (see Status).
+The whole amplifier exists as hand-written transistor netlists and does its job in ngspice at every corner. The input transconductor (input chopper, LVT pair, tail and dummies) is drawn in common-centroid, and every whole-circuit bench simulates its extracted netlist as Gm1 and Gm2. The configuration logic and the Python model are still to come (see Status).
 
 ## How it works
 
@@ -15,13 +15,13 @@ The whole amplifier exists as hand-written transistor netlists and does its job 
       └─ offset DAC ══► fbp/fbn (push-pull)                     cm ─► CMFB ─► folding sources
 ```
 
-The input chopper CH1 turns the bridge voltage into a 50 kHz square wave, and Gm1 (an LVT NMOS pair, because a standard-threshold pair has no headroom at 1.6 V and −40 C) turns it into a current. Gm2, a second copy of the same cell, does the same with the fed-back hundredth of the output. Both currents meet at the folding nodes F of a folded cascode. The loop forces gm1·vin = gm2·vfb, so the gain is (gm1/gm2)·(1 + R2/R1 + R2/Rdac) = 100, with R2, R1 and the DAC's source resistance Rdac counted in identical poly units.
+The input chopper CH1 turns the bridge voltage into a 50 kHz square wave, and Gm1 (an LVT NMOS pair, because a standard-threshold pair has no headroom at 1.6 V and −40 C) turns it into a current. CH1's switches are LVT nfets alone, and a 0.5 pF capacitor holds each pair gate. In the non-overlap gap between the phases every switch is open and the gates float, so whatever charge the opening switches leave there is an error signal for the whole gap. A complementary switch's pfet left about five times the nfet's charge, so we dropped it and made the gates stiffer. Gm2, a second copy of the same cell, does the same with the fed-back hundredth of the output. Both currents meet at the folding nodes F of a folded cascode. The loop forces gm1·vin = gm2·vfb, so the gain is (gm1/gm2)·(1 + R2/R1 + R2/Rdac) = 100, with R2, R1 and the DAC's source resistance Rdac counted in identical poly units.
 
 CH3 sits at the drains of the two folded-cascode branches and swaps them onto the first-stage outputs op and on. Every element of a branch (folding source, both cascodes, sink) is therefore chopped, as are Gm1 and Gm2. Only the Miller output stage stays at DC, and its offset is divided by the first stage's gain. We first placed CH3 at F, as most chopper CFIAs do, but then the cascodes' mismatch was demodulated straight to DC (see the design review's DR13).
 
 The offsets reach the Miller stage as a 50 kHz square-wave current and would leave a triangle of up to half a volt at the output. Sense capacitors Cs pass that triangle into CH4, which demodulates it to DC, and a fully differential integrator drives Gm5, which injects a DC current at F that cancels the offset current. Cs blocks DC, so the ripple loop never sees the signal. Hold switches keep Gm5 at zero until the bias is up and while rrl_en is low.
 
-The common-mode feedback senses the midpoint cm of the feedback network and sets the folding sources, whose current can fall to zero. Outputs that start at 0 V therefore pull the folding current down instead of latching.
+The common-mode feedback senses the midpoint cm of the feedback network and sets the folding sources, whose current can fall to zero. Outputs that start at 0 V therefore pull the folding current down instead of latching. A slow integrating path beside the degenerated pair removes the pair's residual error, so the output common mode sits within a few millivolts of vdd/2. The PMOS cascodes take their gate from a stack of folding-source fingers at a higher current density, so their bias follows the folding sources' saturation voltage over process, supply and temperature.
 
 ## Results
 
@@ -59,20 +59,24 @@ Runs that are too long or too special for CI, such as the design review's cases 
 
 ## Blocks
 
-| Block | File | What it holds | Supply current at tt |
-|---|---|---|---|
-| transconductor | `netlist/transconductor.spice` | CH1 or CH2 (LVT transmission gates), LVT NMOS pair, 20 uA tail, dummies | 20 uA each, drawn through the folding sources |
-| folded_cascode | `netlist/folded_cascode.spice` | folding sources, PMOS and NMOS cascodes, sinks, CH3 at the branch drains | 49 uA, both pairs included |
-| output_stage | `netlist/output_stage.spice` | LVT common-source drivers, PMOS loads, 10 pF Miller capacitors with nulling resistors | 81 uA |
-| common_mode_feedback | `netlist/common_mode_feedback.spice` | vdd/2 divider, degenerated LVT pair driving the folding sources | 10 uA |
-| ripple_loop | `netlist/ripple_loop.spice` | Cs, CH4, integrator with its CMFB and summing-node path, hold switches, Gm5 | 3 uA, plus 2 uA from bias |
-| bias | `netlist/bias.spice` | constant-gm reference with start-up, mirrors, bias_ok | 30 uA |
-| clock_driver | `netlist/clock_driver.spice` | buffers for c1, c1b, c2, c2b; cross-coupled d and db | 0.2 uA |
-| feedback_network | `netlist/feedback_network.spice` | R2 of 11 units in series, R1 of 8 units and a trim branch in parallel | none at balance |
-| offset_dac | `netlist/offset_dac.spice` | two complementary 10-bit R-2R ladders, sign, gain and enable logic | 5 uA off, up to 24 uA at some codes |
-| novrip | `netlist/novrip.spice` | the instances above | 182 uA measured |
+| Block | File | What it holds |
+|---|---|---|
+| transconductor | `netlist/transconductor.spice`, drawn by `layout/transconductor.tcl` | CH1 or CH2 (LVT nfet switches), gate hold capacitors, LVT NMOS pair, 20 uA tail, dummies |
+| folded_cascode | `netlist/folded_cascode.spice` | folding sources, PMOS and NMOS cascodes, sinks, CH3 at the branch drains |
+| output_stage | `netlist/output_stage.spice` | LVT common-source drivers, PMOS loads, 10 pF Miller capacitors with nulling resistors |
+| common_mode_feedback | `netlist/common_mode_feedback.spice` | vdd/2 divider, degenerated LVT pair and slow integrating path driving the folding sources |
+| ripple_loop | `netlist/ripple_loop.spice` | Cs, CH4, integrator with its CMFB and summing-node path, hold switches, Gm5 |
+| bias | `netlist/bias.spice` | constant-gm reference with start-up, mirrors, cascode gates, bias_ok |
+| clock_driver | `netlist/clock_driver.spice` | buffers for c1 and c2; cross-coupled d and db |
+| feedback_network | `netlist/feedback_network.spice` | R2 of 11 units in series, R1 of 8 units and a trim branch in parallel |
+| offset_dac | `netlist/offset_dac.spice` | two complementary 10-bit R-2R ladders, sign, gain and enable logic |
+| novrip | `netlist/novrip.spice` | novrip_core, the instances above with Gm2's inputs and the CMFB input as ports of their own, and novrip, which joins them to the feedback network |
 
-The block currents come from each block's own bench at tt in `benches/blocks/` (schematic); the total of 182 uA is the supply row of the whole run above.
+The drawn transconductor measures 39.2 by 75.1 um (2,946 um², from `signoff run signoff/transconductor.toml`).
+
+![Input transconductor layout](doc/plots/transconductor_layout.png)
+
+The pair is drawn in two rows, D A B B A D over D B A A B D, with dummies at both ends of each row, the tail in four rows of five fingers below it, and the switches of each phase placed as mirror images about the centre line, under the two hold capacitors.
 
 | Port | Direction | Meaning |
 |---|---|---|
@@ -86,14 +90,14 @@ The block currents come from each block's own bench at tt in `benches/blocks/` (
 
 ## Running it
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45, the SKY130 kit (sky130A) under `$PDK_ROOT`, GNU make and Python 3.11. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45, Magic, the SKY130 kit (sky130A) under `$PDK_ROOT`, GNU make and Debian's Python 3 with python3-venv, python3-numpy and python3-pytest. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 - `make main` runs the main job: the whole circuit at tt, printing the function and chop figures.
-- `make test` runs the tests as CI does: it installs the Python packages it uses (numpy, pytest), runs the measurement tests, then `signoff run` on every configuration in `signoff/`. `.ci/run` calls it.
+- `make test` runs the tests as CI does: it builds a Python environment under `build/venv` on top of Debian's packages, runs the measurement tests, draws the transconductor into `build/layout`, then runs `signoff run` on every configuration in `signoff/`. `.ci/run` installs the Debian packages and calls it.
 
-While designing, `make sim BENCH=chop CORNER=tt` (or `signoff sim signoff/novrip.toml chop --corner tt`) runs one bench at one corner, and `make recorded` repeats the recorded runs.
+While designing, `make sim BENCH=chop CORNER=tt` (or `signoff sim signoff/novrip.toml chop --corner tt`) runs one bench at one corner. `make layout` draws the transconductor and `make layout-plot` renders its picture. Runs too long or too special for CI have targets of their own, and their results are kept in the Recorded runs document under `doc/`: `make recorded` (the design review's cases), `make crossings` (each block's shortest bench at the crossings of the ranges), `make sweep` (the chop bench over 30 seeds at tt and 10 at each of slow_cold and fast_hot), `make drift` (10 ms at fast_hot) and `make psrr_floor` (the PSRR bench at ten times tighter reltol).
 
-Benches are plain ngspice decks in `benches/`. They drive the real bridge (four 5 kOhm resistors from their own source), clocks with 5 ns edges through 1 kOhm, and the 100 kOhm and 10 pF load with 2 pF a side. Whatever is computed outside ngspice (period averages, the chopping-tone amplitude, settling, the delay-removed function error, the noise fit, phase margins) is in `measure/`, with its tests in `tests/`. Each block also has a bench of its own in `benches/blocks/`.
+Benches are plain ngspice decks in `benches/`. They drive the real bridge (four 5 kOhm resistors from their own source), clocks with 5 ns edges and a 50 ns gap through 1 kOhm, and the 100 kOhm and 10 pF load with 2 pF a side. Whatever is computed outside ngspice (period averages, the chopping-tone amplitude, settling, the delay-removed function error, the noise floor, phase margins, the start-up operating point) is in `measure/`, with its tests in `tests/`.
 
 ## Status
 

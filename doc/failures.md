@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and the fix that is now in the netlist or bench. The figures come from simulations of the schematic, on the blocks' own benches in `benches/blocks/` or on the whole-circuit benches, at tt unless a corner is named.
+Each entry is a failure met while designing, with its cause and the fix that is now in the netlist or bench. The figures come from simulations of the schematic at tt unless a corner is named. Entries of the first circuit were measured on block benches that have since been removed (see Integration and benches), so their figures can no longer be rerun as they stand.
 
 ## Core amplifier
 
@@ -55,3 +55,51 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 **Start-up time quantised.** Averaging over fixed chopping periods made every start-up figure a multiple of 20 us. The averaging window now slides in tenths of a period.
 
 **Ripple larger than the review's estimate.** The integrator 2 mV off gave 23.5 uV of ripple against the 16 uV that 0.81·Vos_int/100 predicts. The loop nulls the triangle that Cs sees, which the closed main loop has already shrunk by k ≈ 0.69, so the output triangle is Vos_int/k. The ripple budget takes 0.81·Vos_int/(100·k).
+
+## Crossings of the ranges
+
+**Folding sources near triode at hot, low supply.** The constant-gm bias raises every current with heat and low-R passives. At ff and ss, 125 C and 1.6 V the narrow folding sources (two fingers a side) reached a Vdsat of 0.65 V, while the PMOS cascode gate, a fixed resistor drop from vdd, moved the wrong way with the same current. The folding sources sat 50 to 100 mV from triode and the held loop gain fell from 48.7 dB at tt to 34.3 dB, which left the gain at 39.71 to 39.76 dB. The folding sources now have 26 fingers against the control diode's 4, the PMOS cascode gate comes from three folding-source fingers in series at six times their current density, so it follows their Vdsat, and the cascodes are twice as long. The held loop gain at ff, 125 C, 1.6 V is now 48.8 dB.
+
+**Output common mode 70 to 130 mV high.** The CMFB's sense device must carry the folding sources' demand divided by the mirror ratio, which never equals its tail current, and its degenerated gm of about 7 uS turned that difference into 50 to 70 mV at cm. The feedback network, with the DAC's resistors held at vdd/2, multiplied it by about 1.5 at the outputs. Matching the currents alone cannot hold a few millivolts, because the kit's models shift Vth with the finger count. A slow integrating path (a 50 nA pair, 5 pF and a degenerated sink into ctl) now removes the remaining error, with its zero a decade below the common-mode loop's crossover. A low cm still turns it off, so outputs that start at ground recover.
+
+**Folding nodes ringing at 24 to 31 MHz with fast NMOS.** At ff away from 125 C and at fs, the bias start-up left its start node near 0.4 V, so the kick device stayed half on and rang with the core. The ring reached the folding nodes through pcas and ncas, with 90 to 170 mV at fp. The start-up sense device is now four times wider (two fingers of 4 um), which holds start within 3 to 12 mV of ground, and a 1 pF capacitor at pcore keeps the core's own loop gain below one where the capacitance at its degeneration shorts the resistor.
+
+**Ripple at ff, 125 C, 1.6 V.** The residual ripple scales with the voltage that the integrator must hold to drive Gm5, and at low supply it reached 11.4 uV on one seed. Gm5's degeneration was halved (gm5 from about 3.3 to 6 uS) and its tails made a copy of the bias diode, which took that seed to 5.9 uV.
+
+**Charge on the floating gates in the non-overlap gap.** Both input-chopper phases are open in each gap, so the pairs' gates float and hold the charge that the opening switches leave. The complementary switches' pfet (lvt, W = 16 um, L = 0.35 um) carried about five times the nfet's channel charge and opened one inverter later, so the gates' common mode jumped by about 110 mV and the switches' charge mismatch left 0.9 mV (one sigma) across each pair. The error charge per gap was 12 fC (one sigma) at fast_hot. The switches are now NMOS only (W = 14 um, L = 0.15 um, about 650 Ohm at ss, 1.6 V, 125 C), and 0.5 pF MIM capacitors hold each gate. On a bench of one transconductor over ten seeds the error charge fell to 2.3 fC at fast_hot and 1.8 fC at tt, and on the whole circuit the worst ripple over six seeds at fast_hot went from 4.31 to 1.95 uV and the worst offset from 5.71 to 3.17 uV (schematic, before the core repairs above).
+
+**bias_ok releasing early.** The ready flag follows the constant-gm core's start-up device, which lets go as soon as the core carries any current. On a 1 ms ramp that is at 0.4 to 0.6 V of supply, with the bias near a few percent of its final current. A release at a supply threshold does not fit the corners, because the core's current still rises about 15% per volt and a threshold built from device thresholds moves the wrong way at ff and at ss. This is not mended yet (see the pending list).
+
+## Layout
+
+**Tracks ending at the block's middle.** Tracks that stopped halfway left 35 nets in the extraction. Every track now spans the whole core.
+
+**Gate contacts of short, multi-finger switches.** For L under 0.26 um with more than one finger, Magic's generator puts the gate contacts alternately at the top and the bottom, which left gates floating and broke the metal-1 minimum area. The switch row now has clock tracks on both sides.
+
+**Via under the MIM capacitor.** The via onto the gate columns sat too close to the capacitor layer (capm.11). It moved 1.6 um below the capacitor.
+
+**Clock coupling to one gate.** c1 coupled 1.17 fF into gate_a against 0.27 fF into gate_b. Shields on vss, clock tracks extended equally on both sides and columns of equal length bring it to 0.423 and 0.426 fF.
+
+**Noise bench of the transconductor in the wrong state.** The CMFB in that bench found its zero-current state at the operating point. A .nodeset near the working point fixes it.
+
+## Measurements
+
+**Start-up passed a dead circuit.** Settling was judged against the record's own final values, so a record with 2 nA of supply current and outputs stuck at 10 mV gave 60 us. The figure now fails unless the record ends at the amplifier's operating point.
+
+**bias_ok judged against the final supply.** The first version of the bias_ok figure read the bias when the flag crossed half the final supply, which a flag that follows the supply does at half the ramp. The threshold is now half the supply of that moment.
+
+**Noise floor about 18% low.** A two-term fit assumed a 1/f slope, while the kit's flicker slopes run from about 1/f^0.84 to 1/f^1.2, and with the choppers held the 1/f corner lies near 10 kHz. The floor now comes from the devices' thermal terms at 1 kHz, whose totals must add up to the output noise within 1%.
+
+**Switches lost in the extracted cell.** Magic renames the devices of the extracted transconductor (X0, X32), so the noise bench no longer found the input switches by name. It now finds them in the run's own netlist, as the transconductor's MOSFETs whose gate is c1 or c2.
+
+**Phase margin over 180 degrees.** A phase that unwrapped the wrong way round gave 339.6 degrees, which would have passed the local loops row. The margin is now folded into −180 to 180 degrees.
+
+**PSRR stepped out of range.** The supply step took fast_hot to 2.1 V and the shift was referred by the nominal gain. The step now goes toward mid-range and the shift is referred by the gain measured in the same run.
+
+**Repeated time stamps.** wrdata writes ten digits by default, so steps under 0.1 ps at the chopper edges gave repeated time stamps, which the reader refuses. One ss_hot_low seed gave no value for that reason. Every transient deck now sets numdgt to 15.
+
+**Loops bench in the zero-current state.** The common-mode loop's operating point could land in the CMFB's state with no folding current, which read −40 degrees at tt. A .nodeset near the working point fixes it.
+
+**Copies that drift.** The loops bench repeats the ripple loop's devices around its integrator fixture, and the copy went stale twice while the ripple loop changed. A test now compares the copy's sizes with the ripple loop's netlist.
+
+**Block benches out of date.** The decks under benches/blocks ran from no target, modelled an old feedback network and put a diode in place of the ripple loop, while figures were still quoted from them. They were removed. The stability and loops benches include the one instance list (novrip_core), so no bench repeats novrip's wiring.

@@ -1,6 +1,8 @@
 # Recorded runs
 
-These runs cover the design review's cases that are too long, too special or too slow for CI. All of them simulate the schematic (no layout is drawn yet) at tt unless a corner is named, on the netlist as committed with this file. `make recorded` repeats every one of them. Each entry gives the command, what it showed, and what it means for the design.
+These runs cover the design review's cases that are too long, too special or too slow for CI, at tt unless a corner is named. Each entry gives the command, what it showed, and what it means for the design, and says which netlist it ran on.
+
+The entries DR1 to DR9 and the chop waveform were run on the first circuit (commit 4180a10, all blocks schematic, complementary input switches, the first CMFB and bias) and have not been repeated on the current netlist. `make recorded` repeats them on the current one, with the extracted transconductor.
 
 ## DR1: integrator input pair 2 mV off
 
@@ -78,3 +80,38 @@ The differential loop settles in both cases within the 1 ms row. The common-mode
 ## Chop waveform at fast_hot
 
 The output of the chop bench's sample with the largest ripple (fast_hot, sample 1, from the whole signoff run) was plotted and read. After a 110 mV overshoot at 20 us, the power-up transient is gone by 100 us, and offset and ripple settle within 0.2 ms. The residual output is not the triangle that an offset current leaves: it is a step of about 1.5 mV at each ph2 edge, decaying with the main loop's time constant of about 5 us, and a dip of about 0.1 mV at each ph1 edge. That edge pattern sets the 4.3 uV of ripple at this corner. Its source (charge injection of CH1 or CH2 into the bridge, or of CH3 into op and on) has not been isolated yet.
+
+## Gap charge (DR23)
+
+`signoff sim -j 4 runs/recorded.toml gap_charge --corner tt,fast_hot --samples 10` (part of `make recorded`) chops one transconductor, the extracted cell, from the clock driver and the bias block, with its outputs held at a folding node's voltage. It reads the gates in the middle of each non-overlap gap and the error charge of each gap: the differential output charge from 20 ns before the gap to 20 ns after it, less the pair's offset current over the same window.
+
+| | first circuit, fast_hot | now, tt | now, fast_hot |
+|---|---|---|---|
+| gates' common-mode jump in the gap | +116 mV | −17.5 mV | −27 mV |
+| gate difference in the gap, one sigma | 0.94 mV | 0.09 mV | 0.10 mV |
+| error charge per gap, one sigma | 12.4 and 12.1 fC | 1.05 and 1.01 fC | 1.39 and 1.34 fC |
+
+The first circuit's column comes from the same deck run on a copy of the tree at commit 01e84b6 (complementary switches, no hold capacitors, schematic). On the whole circuit the chop bench's worst ripple over six seeds at fast_hot went from 4.31 to 1.95 uV and the worst offset from 5.71 to 3.17 uV with the new switches alone (a copy of the same commit with only the transconductor and clock driver changed, schematic).
+
+## Crossings of the ranges
+
+`make crossings` runs each block's shortest benches (stab, loops, noise, supply) once at the four crossings, with the extracted transconductor and every other block schematic: slow and cold at 2.0 V (slow_cold_2v0), fast and hot at 1.6 V (fast_hot_1v6), and passives against transistors (ss_hot_low: ss, 125 C, 1.6 V, low R and C; ff_cold_high: ff, −40 C, 2.0 V, high R and C). The block benches of the first circuit were removed, so these whole-circuit benches are the shortest that hold each block with its neighbours.
+
+| bench | slow_cold_2v0 | fast_hot_1v6 | ss_hot_low | ff_cold_high |
+|---|---|---|---|---|
+| main loop phase margin, both phases | 89.7 deg | 89.7 deg | 89.8 deg | 89.7 deg |
+| local loops, worst | 53.4 deg | 35.0 deg (CMFB, phase 2) | 55.5 deg | 55.7 deg |
+| noise estimate at 125 C | 40.4 nV/rtHz | 35.7 nV/rtHz | 36.1 nV/rtHz | 40.2 nV/rtHz |
+| supply current | 143.8 uA | 246.9 uA | 253.6 uA | 142.4 uA |
+
+The CMFB loop at fast_hot_1v6 read 49.2 deg in phase 1 and 35.0 deg in phase 2, with the same operating point in both phases. An earlier series-injection measurement of the same loop during the repairs (a scratch deck, not kept) read 55.8 deg there, and the bench itself read 55.8 deg before a .nodeset was added to it. That case is kept as the row local_loops_fast_hot_low and stands in the pending list, as does the difference between the phases at tt (58.4 against 141 deg).
+
+The second command of `make crossings` runs the function bench at fs, −40 C, 2.0 V with high R and C, where the folding nodes rang at 24 to 31 MHz and the run did not finish in 40 minutes before the start-up repair. It now finishes with 0.263% of error.
+
+The same crossings over six seeds, with the chop bench, are rows of the configuration (gain, offset, ripple and output common mode at fast_hot with vdd = 1.6 V, and gain and function at ss_hot_low). The ripple at fast_hot with vdd = 1.6 V misses on one seed and stands in the pending list.
+
+## PSRR floor (DR30)
+
+`make psrr_floor` runs the PSRR bench at tt at reltol 1e-4 and 1e-5. During the repairs (an intermediate netlist, schematic transconductor) the offset shift was 7.26224 nV against 7.26218 nV, a difference of 0.05 pV, so the shift is not the solver's noise. The bench prints its own floor beside the figure, the larger of that solver error and the drift between two quiet windows.
+
+## Offset drift (DR31)
