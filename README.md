@@ -15,7 +15,9 @@ The whole amplifier exists as hand-written transistor netlists and does its job 
       └─ offset DAC ══► fbp/fbn (push-pull)                     cm ─► CMFB ─► folding sources
 ```
 
-The input chopper CH1 turns the bridge voltage into a 50 kHz square wave, and Gm1 (an LVT NMOS pair, because a standard-threshold pair has no headroom at 1.6 V and −40 C) turns it into a current. CH1's switches are LVT nfets alone, and a 0.5 pF capacitor holds each pair gate. In the non-overlap gap between the phases every switch is open and the gates float, so whatever charge the opening switches leave there is an error signal for the whole gap. A complementary switch's pfet left about five times the nfet's charge, so we dropped it and made the gates stiffer. Gm2, a second copy of the same cell, does the same with the fed-back hundredth of the output. Both currents meet at the folding nodes F of a folded cascode. The loop forces gm1·vin = gm2·vfb, so the gain is (gm1/gm2)·(1 + R2/R1 + R2/Rdac) = 100, with R2, R1 and the DAC's source resistance Rdac counted in identical poly units.
+The input chopper CH1 turns the bridge voltage into a 50 kHz square wave, and Gm1 (an LVT NMOS pair, because a standard-threshold pair has no headroom at 1.6 V and −40 C) turns it into a current. Gm2, a second copy of the same cell, does the same with the fed-back hundredth of the output. Both currents meet at the folding nodes F of a folded cascode. The loop forces gm1·vin = gm2·vfb, so the gain is (gm1/gm2)·(1 + R2/R1 + R2/Rdac) = 100, with R2, R1 and the DAC's source resistance Rdac counted in identical poly units.
+
+CH1's switches are LVT nfets alone, and a 0.5 pF capacitor holds each pair gate. In the non-overlap gap between the phases every switch is open and the gates float, so whatever charge the opening switches leave there is an error signal for the whole gap. A complementary switch's pfet left about five times the nfet's charge, so we dropped it and made the gates stiffer.
 
 CH3 sits at the drains of the two folded-cascode branches and swaps them onto the first-stage outputs op and on. Every element of a branch (folding source, both cascodes, sink) is therefore chopped, as are Gm1 and Gm2. Only the Miller output stage stays at DC, and its offset is divided by the first stage's gain. We first placed CH3 at F, as most chopper CFIAs do, but then the cascodes' mismatch was demodulated straight to DC (see the design review's DR13).
 
@@ -25,37 +27,52 @@ The common-mode feedback senses the midpoint cm of the feedback network and sets
 
 ## Results
 
-All figures come from the schematic (no layout is extracted yet), from the whole run `signoff run signoff/novrip.toml` of 2026-12-21, which CI repeats on every landing with the same seeds. Each cell is the worst value at that corner: over 6 fixed-seed mismatch samples for gain, offset, ripple and settling, and at 125 C at every corner for noise. The table is made by `python3 -m measure.results signoff/novrip.limits.toml build/signoff/novrip/spec/values.csv` after that run.
+The figures come from the whole run `signoff run signoff/novrip.toml` of commit 814a26f, which CI repeats on every landing with the same seeds. In every whole-circuit bench Gm1 and Gm2 are the extracted transconductor, and every other block is the schematic. signoff marks such a run "schematic" because most of its blocks are, and the run's own netlist (cells.spice in each run folder) shows the extracted cell. Each cell of the table is the worst value at that corner: over 6 fixed-seed mismatch samples for the chop rows and the function at ss_hot_low, and at 125 C at every corner for noise. The table is made by `python3 -m measure.results signoff/novrip.toml build/signoff/novrip/spec/values.csv` after that run.
 
-| Row | Limit | tt | slow_cold | fast_hot |
-|---|---|---|---|---|
-| gain | 39.7 to 40.3 dB | 39.89 | 39.86 | 39.9 |
-| offset | at most 15 uV | 5.464 | 2.988 | 5.707 |
-| ripple | at most 10 uV | 3.389 | 2.7 | 4.311 |
-| settling | at most 1 ms | 0.54 | 0.66 | 0.44 |
-| noise | at most 45 nV/rtHz | 30.86 | 35.68 | 25.38 |
-| phase_margin | at least 55 deg | 89.77 | 91.36 | 89.68 |
-| supply_current | at most 300 uA | 181.8 | not a corner of the row | not a corner of the row |
-| psrr (stretch) | at least 90 dB | 141.9 | 148.2 | 135.1 |
-| offset_5uv (stretch) | at most 5 uV | 5.464 | 2.988 | 5.707 |
-| function_typical | at most 5 % | 0.987 | not a corner of the row | not a corner of the row |
-| function | at most 5 % | 0.987 | 1.239 | 0.9834 |
-| local_loops | at least 45 deg | 54.91 | 53.82 | 55.12 |
-| startup | at most 100 us | 56 | 52 | 56 |
-| model_ripple | at most 20 % | not run | not run | not run |
-| logic_bench | at most 0 | not run | not a corner of the row | not a corner of the row |
-| logic_reset | at most 0 | not run | not a corner of the row | not a corner of the row |
-| logic_slack | at least 0 ns | not run | not a corner of the row | not a corner of the row |
-| logic_violations | at most 0 | not run | not a corner of the row | not a corner of the row |
+| Row | Limit | tt | slow_cold | fast_hot | ss_hot_low | ff_cold_high | Netlist |
+|---|---|---|---|---|---|---|---|
+| gain | 39.7 to 40.3 dB | 40.07 | 40.09 | 40.05 | not a corner of the row | not a corner of the row | schematic |
+| offset | at most 15 uV | 1.168 | 1.096 | 1.355 | not a corner of the row | not a corner of the row | schematic |
+| ripple | at most 10 uV | 2.951 | 3.253 | 3.147 | not a corner of the row | not a corner of the row | schematic |
+| settling | at most 1 ms | 0.66 | 0.94 | 0.52 | not a corner of the row | not a corner of the row | schematic |
+| noise | at most 45 nV/rtHz | 38.27 | 42.2 | 34.55 | 36.15 | 40.2 | schematic |
+| phase_margin | at least 55 deg | 89.63 | 92.26 | 89.51 | 89.84 | 89.71 | schematic |
+| supply_current | at most 300 uA | 182.2 | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | schematic |
+| psrr (stretch) | at least 90 dB | 144.7 | 143.9 | 137.3 | 161 | 157 | schematic |
+| offset_5uv (stretch) | at most 5 uV | 1.168 | 1.096 | 1.355 | not a corner of the row | not a corner of the row | schematic |
+| function_typical | at most 5 % | 0.2829 | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | schematic |
+| function | at most 5 % | 0.2829 | 0.377 | 0.2715 | 0.5365 | 0.2779 | schematic |
+| local_loops | at least 45 deg | 55.36 | 54.34 | 56.05 | 55.5 | 55.72 | schematic |
+| startup | at most 100 us | not run | not run | not run | not run | not run | not run |
+| model_ripple | at most 20 % | not run | not run | not run | not a corner of the row | not a corner of the row | not run |
+| logic_bench | at most 0 | not run | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | not run |
+| logic_reset | at most 0 | not run | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | not run |
+| logic_slack | at least 0 ns | not run | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | not run |
+| logic_violations | at most 0 | not run | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | not run |
+| gain_fast_hot_low | 39.7 to 40.3 dB | not a corner of the row | not a corner of the row | 39.94 | not a corner of the row | not a corner of the row | schematic |
+| offset_fast_hot_low | at most 15 uV | not a corner of the row | not a corner of the row | 2.211 | not a corner of the row | not a corner of the row | schematic |
+| ripple_fast_hot_low | at most 10 uV | not a corner of the row | not a corner of the row | 12.06 | not a corner of the row | not a corner of the row | schematic |
+| gain_ss_hot_low | 39.7 to 40.3 dB | not a corner of the row | not a corner of the row | not a corner of the row | 39.93 | not a corner of the row | schematic |
+| function_ss_hot_low | at most 5 % | not a corner of the row | not a corner of the row | not a corner of the row | 0.8882 | not a corner of the row | schematic |
+| output_common_mode | -15 to 15 mV | -4.6 | 6.603 | -7.701 | 4.688 | not a corner of the row | schematic |
+| output_common_mode_fast_hot_low | -15 to 15 mV | not a corner of the row | not a corner of the row | -4.397 | not a corner of the row | not a corner of the row | schematic |
+| local_loops_fast_hot_low | at least 45 deg | not a corner of the row | not a corner of the row | not run | not a corner of the row | not a corner of the row | not run |
+| offset_gap | at most 15 uV | not a corner of the row | not a corner of the row | 3.087 | not a corner of the row | not a corner of the row | schematic |
+| ripple_gap | at most 10 uV | not a corner of the row | not a corner of the row | 3.213 | not a corner of the row | not a corner of the row | schematic |
+| bias_ok_release | at least 90 % | not run | not run | not run | not run | not run | not run |
 
-The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, −40 C, high R and C) and fast_hot (ff, 2.0 V, 125 C, low R and C). The noise figure is an estimate: 1.2 times the white floor of .noise with the choppers held, because ngspice has no periodic noise analysis and its devices are silent in transients. PSRR sits at the bench's numerical floor. The model and logic rows have no bench yet.
+The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, −40 C, high R and C) and fast_hot (ff, 2.0 V, 125 C, low R and C), with two crossings of the ranges kept as corners of our own: ss_hot_low (ss, 1.6 V, 125 C, low R and C) and ff_cold_high (ff, 2.0 V, −40 C, high R and C). The rows named fast_hot_low run at fast_hot with the supply at 1.6 V, and the gap rows with the chopping phases 200 ns apart instead of 50 ns. The noise figure is an estimate: 1.2 times the thermal floor at 1 kHz of .noise with the choppers held, taken from the devices' thermal terms, because ngspice has no periodic noise analysis and its devices are silent in transients. The model and logic rows have no bench yet.
+
+Three rows miss. The ripple at fast_hot with a 1.6 V supply reaches 12.1 uV on one of six seeds. bias_ok releases the ripple loop's hold long before the bias has settled on a slow supply ramp. The loops bench reads the CMFB loop at fast_hot with a 1.6 V supply at 35 degrees in one held phase, which a separate measurement does not confirm. All three stand in `signoff/pending` with their reasons. The settling (0.94 ms at slow_cold against 1 ms), the noise (42.2 nV/rtHz at slow_cold, 125 C, against 45) and the start-up time (93.1 us at slow_cold on the 1 us ramp, against 100 us) are met with thin margins.
+
+The transconductor alone passes its own sign-off, `signoff run signoff/transconductor.toml`: DRC clean in KLayout's and Magic's rules, LVS matched, and the noise row on the extracted netlist at 30.0 (tt), 33.3 (slow_cold) and 26.8 nV/rtHz (fast_hot) at 125 C, against 45.
 
 ![Full-scale 1 kHz signal at tt](doc/plots/function_tt.png)
-![Offset and ripple settling after power-up at fast_hot, sample 1](doc/plots/settling_fast_hot_sample_1.png)
+![Offset and ripple settling after power-up at fast_hot, sample 4](doc/plots/settling_fast_hot_sample_4.png)
 
-The two plots come from the same run, through `make plots` (`measure/plots.py`). The first is the function bench at tt: the output against 100 times the bridge signal, with 0.99% of RMS error after the best-fit delay of 5 us. The second is the chop bench's sample with the largest ripple, fast_hot sample 1: offset and ripple referred to the input, averaged over each chopping period, settle within 0.2 ms of power-up.
+The two plots come from the same run, through `make plots` (`measure/plots.py`), with the extracted transconductor although their titles say schematic. The first is the function bench at tt: the output against 100 times the bridge signal, with 0.28% of RMS error after the best-fit delay of 5.1 us. The second is the chop bench's sample with the largest ripple at fast_hot, sample 4: offset and ripple referred to the input, averaged over each chopping period, settle within 0.5 ms of power-up to 0.08 and 3.1 uV.
 
-Runs that are too long or too special for CI, such as the design review's cases and the tight-tolerance floor of the chop bench, are kept in the Recorded runs document under `doc/`.
+Runs that are too long or too special for CI, such as the design review's cases, the crossings and the gap charge, are kept in the Recorded runs document under `doc/`.
 
 ## Blocks
 
@@ -101,4 +118,4 @@ Benches are plain ngspice decks in `benches/`. They drive the real bridge (four 
 
 ## Status
 
-Every binding row on transistors is met at every corner on the schematic. These parts are not built yet and stand in `signoff/pending`: the drawn transconductor with its extracted netlist, the Python model and its model_ripple row, the configuration logic novrip_control with its bench, reset test and flow, and the four planted faults. The crossing runs of the corners and two findings of the design review (the first stage at ff, 125 C and 1.6 V, and the output common mode 70 to 90 mV above vdd/2) are also open there. The Design review document keeps the review's findings, and Design failures the failures met while designing, both under `doc/`.
+Every binding row on transistors is met at tt, slow_cold and fast_hot over the six seeds, with the extracted transconductor. These parts are not built or not met yet and stand in `signoff/pending`: the Python model and its model_ripple row, the configuration logic novrip_control with its bench, reset test and flow, the planted model and logic faults, the ripple at fast_hot with a 1.6 V supply, the release of bias_ok, the CMFB loop reading at fast_hot with a 1.6 V supply, and the long mismatch sweep, which is a make target whose full record has not been run. The Design review document keeps the review's findings, and Design failures the failures met while designing, both under `doc/`.

@@ -110,8 +110,20 @@ The second command of `make crossings` runs the function bench at fs, −40 C, 2
 
 The same crossings over six seeds, with the chop bench, are rows of the configuration (gain, offset, ripple and output common mode at fast_hot with vdd = 1.6 V, and gain and function at ss_hot_low). The ripple at fast_hot with vdd = 1.6 V misses on one seed and stands in the pending list.
 
+## Ripple at fast_hot with a 1.6 V supply
+
+The row ripple_fast_hot_low misses on sample 1 of the whole signoff run of commit 814a26f (12.06 uV against 10). Its output was plotted and read. After a power-up swing of about −650 mV in the first 20 us the loops settle within 0.25 ms, and from then on the output carries a steady exponential triangle of 2.4 mV peak to peak at 50 kHz, each half rising with the main loop's time constant of about 5 us. That is the shape of an offset current that the ripple loop leaves uncancelled, not of charge at the chopper edges, so the ripple loop's gain at this corner is what falls short. The other five samples read 0.34 to 5.06 uV.
+
 ## PSRR floor (DR30)
 
 `make psrr_floor` runs the PSRR bench at tt at reltol 1e-4 and 1e-5. During the repairs (an intermediate netlist, schematic transconductor) the offset shift was 7.26224 nV against 7.26218 nV, a difference of 0.05 pV, so the shift is not the solver's noise. The bench prints its own floor beside the figure, the larger of that solver error and the drift between two quiet windows.
 
 ## Offset drift (DR31)
+
+`make drift` runs one 10.4 ms chop record at fast_hot (`benches/drift.sp`, nominal draw, extracted transconductor, commit 814a26f) and reads the offset in each millisecond after power-up:
+
+| ms | 1 | 2 | 3 to 8 | 9 and 10 |
+|---|---|---|---|---|
+| offset | 0.628 uV | 0.29612 uV | 0.29612 uV | 0.29613 uV |
+
+From the second millisecond on the offset moves by 8 pV in all, so no slow path (the summing nodes' common mode of DR9, leakage at 125 C) walks the offset within 10 ms at this corner. No seeded draw was run.
