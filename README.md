@@ -27,7 +27,7 @@ The common-mode feedback senses the midpoint cm of the feedback network and sets
 
 ## Results
 
-The figures come from the whole run `signoff run signoff/novrip.toml` of commit 814a26f, which CI repeats on every landing with the same seeds. In every whole-circuit bench Gm1 and Gm2 are the extracted transconductor, and every other block is the schematic. signoff marks such a run "schematic" because most of its blocks are, and the run's own netlist (cells.spice in each run folder) shows the extracted cell. Each cell of the table is the worst value at that corner: over 6 fixed-seed mismatch samples for the chop rows and the function at ss_hot_low, and at 125 C at every corner for noise. The table is made by `python3 -m measure.results signoff/novrip.toml build/signoff/novrip/spec/values.csv` after that run.
+The figures come from the whole run `signoff run signoff/novrip.toml` of commit 814a26f, made by `.ci/run` on a clean clone with an empty HOME, which CI repeats on every landing with the same seeds. In every whole-circuit bench Gm1 and Gm2 are the extracted transconductor, and every other block is the schematic. signoff marks such a run "schematic" because most of its blocks are, and the run's own netlist (cells.spice in each run folder) shows the extracted cell. Each cell of the table is the worst value at that corner: over 6 fixed-seed mismatch samples for the chop rows and the function at ss_hot_low, and at 125 C at every corner for noise. The table is made by `python3 -m measure.results signoff/novrip.toml build/signoff/novrip/spec/values.csv` after that run.
 
 | Row | Limit | tt | slow_cold | fast_hot | ss_hot_low | ff_cold_high | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -43,7 +43,7 @@ The figures come from the whole run `signoff run signoff/novrip.toml` of commit 
 | function_typical | at most 5 % | 0.2829 | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | schematic |
 | function | at most 5 % | 0.2829 | 0.377 | 0.2715 | 0.5365 | 0.2779 | schematic |
 | local_loops | at least 45 deg | 55.36 | 54.34 | 56.05 | 55.5 | 55.72 | schematic |
-| startup | at most 100 us | not run | not run | not run | not run | not run | not run |
+| startup | at most 100 us | 58 | 93.1 | 60 | 60 | 58 | schematic |
 | model_ripple | at most 20 % | not run | not run | not run | not a corner of the row | not a corner of the row | not run |
 | logic_bench | at most 0 | not run | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | not run |
 | logic_reset | at most 0 | not run | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | not run |
@@ -56,10 +56,10 @@ The figures come from the whole run `signoff run signoff/novrip.toml` of commit 
 | function_ss_hot_low | at most 5 % | not a corner of the row | not a corner of the row | not a corner of the row | 0.8882 | not a corner of the row | schematic |
 | output_common_mode | -15 to 15 mV | -4.6 | 6.603 | -7.701 | 4.688 | not a corner of the row | schematic |
 | output_common_mode_fast_hot_low | -15 to 15 mV | not a corner of the row | not a corner of the row | -4.397 | not a corner of the row | not a corner of the row | schematic |
-| local_loops_fast_hot_low | at least 45 deg | not a corner of the row | not a corner of the row | not run | not a corner of the row | not a corner of the row | not run |
+| local_loops_fast_hot_low | at least 45 deg | not a corner of the row | not a corner of the row | 34.98 | not a corner of the row | not a corner of the row | schematic |
 | offset_gap | at most 15 uV | not a corner of the row | not a corner of the row | 3.087 | not a corner of the row | not a corner of the row | schematic |
 | ripple_gap | at most 10 uV | not a corner of the row | not a corner of the row | 3.213 | not a corner of the row | not a corner of the row | schematic |
-| bias_ok_release | at least 90 % | not run | not run | not run | not run | not run | not run |
+| bias_ok_release | at least 90 % | 0.09148 | 1.663 | 0.002108 | 0.0005357 | 0.3162 | schematic |
 
 The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, −40 C, high R and C) and fast_hot (ff, 2.0 V, 125 C, low R and C), with two crossings of the ranges kept as corners of our own: ss_hot_low (ss, 1.6 V, 125 C, low R and C) and ff_cold_high (ff, 2.0 V, −40 C, high R and C). The rows named fast_hot_low run at fast_hot with the supply at 1.6 V, and the gap rows with the chopping phases 200 ns apart instead of 50 ns. The noise figure is an estimate: 1.2 times the thermal floor at 1 kHz of .noise with the choppers held, taken from the devices' thermal terms, because ngspice has no periodic noise analysis and its devices are silent in transients. The model and logic rows have no bench yet.
 

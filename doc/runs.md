@@ -127,3 +127,7 @@ The row ripple_fast_hot_low misses on sample 1 of the whole signoff run of commi
 | offset | 0.628 uV | 0.29612 uV | 0.29612 uV | 0.29613 uV |
 
 From the second millisecond on the offset moves by 8 pV in all, so no slow path (the summing nodes' common mode of DR9, leakage at 125 C) walks the offset within 10 ms at this corner. No seeded draw was run.
+
+## CI time
+
+`.ci/run` on a clean clone of commit 814a26f (an empty HOME, CI=true, no standard input, a read-only copy of the shared folder beside it) passed in 47 min 45 s of wall time and 326 min of CPU on this machine's 8 cores: 116 measurement tests, `signoff run signoff/novrip.toml` (SIGNOFF OPEN, with every failure in the pending list) and `signoff run signoff/transconductor.toml` (SIGNOFF PASS). That is past the 30 minutes that CI aims at and past the plan's 200 CPU minutes. The five corners of the function, start-up and PSRR rows, the 36 chop runs (18 of them for rows of our own) and six function runs at ss_hot_low make most of it. On a 2-core machine it would take about 165 min, over the 120 minutes that a CI run may take, an estimate from the CPU time that was not run.
