@@ -4,7 +4,7 @@ import math
 import os
 
 from measure.deck import deck_params, print_figure, run_dir, run_main
-from measure.waveform import MeasureError, mean_over, period_series, read_table, settling_time, tone_amplitude
+from measure.waveform import MeasureError, mean_over, period_series, read_table, settling_time, step_gain, tone_amplitude
 
 PERIOD = 20e-6
 SETTLE_TOLERANCE = 2e-6
@@ -15,18 +15,10 @@ def chop_figures(t, vod, vid, schedule):
     final = (schedule["t_final"], schedule["t_step"])
     after = (schedule["t_gain"], schedule["t_stop"])
 
-    out_before = mean_over(t, vod, *final)
-    out_after = mean_over(t, vod, *after)
-    in_before = mean_over(t, vid, *final)
-    in_after = mean_over(t, vid, *after)
-    if in_after - in_before == 0:
-        raise MeasureError("the bridge step did not reach the input")
-    gain = (out_after - out_before) / (in_after - in_before)
-    if gain <= 0:
-        raise MeasureError(f"gain of {gain:.4g} is not positive")
+    gain = step_gain(t, vod, vid, final, after)
 
     # offset is the output at a balanced bridge over whole periods
-    offset = out_before / gain
+    offset = mean_over(t, vod, *final) / gain
     ripple = tone_amplitude(t, vod, 1 / PERIOD, *final) / gain
 
     ends, means, amplitudes = period_series(t, vod, PERIOD, 0.0, final[1])

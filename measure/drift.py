@@ -6,7 +6,7 @@ import os
 import numpy as np
 
 from measure.deck import deck_params, print_figure, run_dir, run_main
-from measure.waveform import MeasureError, mean_over, read_table
+from measure.waveform import MeasureError, mean_over, read_table, step_gain
 
 WINDOW = 1e-3
 # the first millisecond holds the power-up and the ripple loop's settling
@@ -20,12 +20,7 @@ def drift_figures(t, vod, vid, schedule):
         raise MeasureError(f"only {count} whole milliseconds before the bridge step")
     last = (schedule["t_step"] - 0.2e-3, schedule["t_step"])
     after = (schedule["t_gain"], schedule["t_stop"])
-    in_change = mean_over(t, vid, *after) - mean_over(t, vid, *last)
-    if in_change == 0:
-        raise MeasureError("the bridge step did not reach the input")
-    gain = (mean_over(t, vod, *after) - mean_over(t, vod, *last)) / in_change
-    if gain <= 0:
-        raise MeasureError(f"gain of {gain:.4g} is not positive")
+    gain = step_gain(t, vod, vid, last, after)
 
     offsets = np.array([mean_over(t, vod, index * WINDOW, (index + 1) * WINDOW) for index in range(count)]) / gain
     settled = offsets[SETTLED_FROM:]

@@ -5,7 +5,7 @@ import os
 import sys
 
 from measure.deck import deck_params, print_figure, run_dir, run_main
-from measure.waveform import MeasureError, mean_over, read_table
+from measure.waveform import MeasureError, mean_over, read_table, step_gain
 
 SUPPLY_RANGE = (1.6, 2.0)
 # rounding of the supply levels in the record
@@ -41,14 +41,9 @@ def psrr_figures(t, vod, vid, supply, schedule, solver_floor=SOLVER_FLOOR):
     if abs(step) < 1e-3:
         raise MeasureError("the supply did not step")
 
-    out_after = mean_over(t, vod, *after)
-    in_change = mean_over(t, vid, *gain_window) - mean_over(t, vid, *after)
-    if in_change == 0:
-        raise MeasureError("the bridge step did not reach the input")
-    gain = (mean_over(t, vod, *gain_window) - out_after) / in_change
-    if gain <= 0:
-        raise MeasureError(f"gain of {gain:.4g} is not positive")
+    gain = step_gain(t, vod, vid, after, gain_window)
 
+    out_after = mean_over(t, vod, *after)
     out_before = mean_over(t, vod, *before)
     signed_shift = (out_after - out_before) / gain
     shift = abs(signed_shift)

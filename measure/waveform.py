@@ -73,6 +73,17 @@ def mean_over(t, v, t0, t1):
     return np.trapezoid(values, times) / (t1 - t0)
 
 
+
+def step_gain(t, out, inp, before, after):
+    """Gain of a step: the change of the output's mean between two windows over the input's."""
+    in_change = mean_over(t, inp, *after) - mean_over(t, inp, *before)
+    if in_change == 0:
+        raise MeasureError("the bridge step did not reach the input")
+    gain = (mean_over(t, out, *after) - mean_over(t, out, *before)) / in_change
+    if gain <= 0:
+        raise MeasureError(f"gain of {gain:.4g} is not positive")
+    return gain
+
 def tone_amplitude(t, v, freq, t0, t1):
     """Peak amplitude of the component of v at freq over [t0, t1].
 
