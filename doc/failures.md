@@ -62,7 +62,7 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 
 **Output common mode 70 to 130 mV high.** The CMFB's sense device must carry the folding sources' demand divided by the mirror ratio, which never equals its tail current, and its degenerated gm of about 7 uS turned that difference into 50 to 70 mV at cm. The feedback network, with the DAC's resistors held at vdd/2, multiplied it by about 1.5 at the outputs. Matching the currents alone cannot hold a few millivolts, because the kit's models shift Vth with the finger count. A slow integrating path (a 50 nA pair, 5 pF and a degenerated sink into ctl) now removes the remaining error, with its zero a decade below the common-mode loop's crossover. A low cm still turns it off, so outputs that start at ground recover.
 
-**Folding nodes ringing at 24 to 31 MHz with fast NMOS.** At ff away from 125 C and at fs, the bias start-up left its start node near 0.4 V, so the kick device stayed half on and rang with the core. The ring reached the folding nodes through pcas and ncas, with 90 to 170 mV at fp. The start-up sense device is now four times wider (two fingers of 4 um), which holds start within 3 to 12 mV of ground, and a 1 pF capacitor at pcore keeps the core's own loop gain below one where the capacitance at its degeneration shorts the resistor.
+**Folding nodes ringing at 24 to 31 MHz with fast NMOS.** At ff away from 125 C and at fs, the bias start-up left its start node near 0.4 V, so the kick device stayed half on and rang with the core. The ring reached the folding nodes through pcas and ncas, with 90 to 170 mV at fp. The start-up sense device is now eight times wider (W = 8 um in two fingers), which holds start within 3 to 12 mV of ground, and a 1 pF capacitor at pcore keeps the core's own loop gain below one where the capacitance at its degeneration shorts the resistor.
 
 **Ripple at ff, 125 C, 1.6 V.** The residual ripple scales with the voltage that the integrator must hold to drive Gm5, and at low supply it reached 11.4 uV on one seed. Gm5's degeneration was halved (gm5 from about 3.3 to 6 uS) and its tails made a copy of the bias diode, which took that seed to 5.9 uV.
 
