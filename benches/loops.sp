@@ -25,13 +25,21 @@ xdut vdd 0 inp inn outp outn ph1 ph2 0 0 0 0 0 0 0 0 0 0 0
 * land in. Start near the working one.
 .nodeset v(outp)={vdd/2} v(outn)={vdd/2} v(cm)={vdd/2} v(cm_gate)={vdd/2}
 
-* break: closed at DC, open above a millihertz, common-mode injection
-lbreak_cm cm cm_gate 1e9
-lbreak_p fbp fbp_gate 1e9
-lbreak_n fbn fbn_gate 1e9
-cinj_cm cm_gate inj 1e3
-cinj_p fbp_gate inj 1e3
-cinj_n fbn_gate inj 1e3
+* break: closed at DC through a buffered hold, open above a millihertz, common-mode injection
+* A 1e9 H series break left the AC matrix so ill-conditioned that the default solver
+* returned noise in one chopper phase with the extracted transconductor.
+ebuffer_cm buffered_cm 0 cm 0 1
+ebuffer_p buffered_p 0 fbp 0 1
+ebuffer_n buffered_n 0 fbn 0 1
+rhold_cm buffered_cm held_cm 1
+rhold_p buffered_p held_p 1
+rhold_n buffered_n held_n 1
+chold_cm held_cm 0 1e3
+chold_p held_p 0 1e3
+chold_n held_n 0 1e3
+ebreak_cm cm_gate inj held_cm 0 1
+ebreak_p fbp_gate inj held_p 0 1
+ebreak_n fbn_gate inj held_n 0 1
 vinj inj 0 dc 0 ac 1
 
 * The integrator's run-mode surroundings, repeated from the ripple loop because its loops

@@ -9,6 +9,8 @@ import numpy as np
 from measure.deck import print_figure, run_dir, run_main
 from measure.waveform import MeasureError, read_table
 
+MAX_PHASE_STEP = 45.0
+
 
 def phase_margin(freq, real, imag):
     """Unity-gain frequency and phase margin of a loop gain T = -v(return)/v(inject).
@@ -17,7 +19,8 @@ def phase_margin(freq, real, imag):
     integrating loop and mid-band for a capacitively coupled one: there T must
     exceed 1 and lie within 45 degrees of 0 (negative feedback). The margin is
     read at the first crossing of 1 above the peak, with the phase unwrapped
-    from the peak.
+    from the peak. No step of the grid between the peak and the crossing may
+    turn the phase by more than 45 degrees.
     """
     gain = np.asarray(real) + 1j * np.asarray(imag)
     magnitude = np.abs(gain)
@@ -31,6 +34,17 @@ def phase_margin(freq, real, imag):
     if len(below) == 0:
         raise MeasureError("the loop gain never falls below 1")
     index = peak + below[0]
+
+    # A solver that loses precision returns a loop gain that wanders from point to point.
+    # The phase must move smoothly from the peak to the crossing, or no margin is read.
+    steps = np.degrees(np.abs(np.angle(gain[peak + 1 : index + 1] / gain[peak:index])))
+    if steps.max() > MAX_PHASE_STEP:
+        worst = peak + int(np.argmax(steps))
+        raise MeasureError(
+            f"loop phase jumps {steps.max():.0f} deg between {freq[worst]:.3g} and {freq[worst + 1]:.3g} Hz:"
+            " garbled solution or too coarse a grid"
+        )
+
     # log-linear interpolation of the crossing
     low, high = index - 1, index
     share = math.log(magnitude[low]) / (math.log(magnitude[low]) - math.log(magnitude[high]))

@@ -69,3 +69,29 @@ def test_margin_is_folded_into_half_a_turn_either_side():
     crossing, margin = phase_margin(freq, gain.real, gain.imag)
     assert crossing == pytest.approx(1e4, rel=0.02)
     assert margin == pytest.approx(-10.0, abs=0.5)
+
+
+def test_garbled_solution_is_refused():
+    # the loop of a two-pole loop, scrambled in phase and size between 1 kHz and 50 kHz
+    freq, real, imag = two_pole_loop(1e4, 10.0, 1e6)
+    gain = real + 1j * imag
+    rng = np.random.default_rng(7)
+    band = (freq > 1e3) & (freq < 5e4)
+    gain[band] *= 10 ** rng.uniform(-0.5, 0.5, band.sum()) * np.exp(1j * rng.uniform(-np.pi, np.pi, band.sum()))
+    with pytest.raises(MeasureError, match="jumps"):
+        phase_margin(freq, gain.real, gain.imag)
+
+
+def test_resolved_pole_pair_is_read_on_a_coarse_grid():
+    # 20 points a decade, as the loops bench sweeps, with a pole pair of Q = 1 at 200 kHz
+    def loop(freq):
+        s = 1j * freq
+        return 1e4 / (1 + s / 10.0) / (1 - (freq / 2e5) ** 2 + s / 2e5)
+
+    dense = np.logspace(-1, 8, 9001)
+    exact = loop(dense)
+    crossing, margin = phase_margin(dense, exact.real, exact.imag)
+    coarse = np.logspace(0, 8, 161)
+    gain = loop(coarse)
+    assert phase_margin(coarse, gain.real, gain.imag) == pytest.approx((crossing, margin), rel=0.02, abs=1.0)
+    assert 30 < margin < 80

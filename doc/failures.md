@@ -98,6 +98,8 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 
 **Repeated time stamps.** wrdata writes ten digits by default, so steps under 0.1 ps at the chopper edges gave repeated time stamps, which the reader refuses. One ss_hot_low seed gave no value for that reason. Every transient deck now sets numdgt to 15.
 
+**Common-mode loop read differently in the two phases.** The loops bench broke the loop with 1e9 H in series and 1e3 F to the injection, as the stability bench does. With the CMFB's loop gain of about 5·10⁶ this left the AC matrix so ill-conditioned that the default solver returned a loop gain whose phase jumped by up to 178 degrees between neighbouring points. It happened only with the extracted transconductor, in some phases and corners, while the operating points of the two phases were mirror images: 141 degrees at 112 kHz in phase 2 at tt, and 49.2 and 35.0 degrees at fast_hot with 1.6 V. KLU, or the new break, reads 58.4 degrees at 360 kHz in both phases at tt and 55.6 degrees at 441 kHz at fast_hot with 1.6 V. Each broken gate now follows its return's DC through a buffer and a 1 Ohm, 1e3 F hold and takes the injection through a controlled source. The margin measurement also refuses a loop whose phase turns by more than 45 degrees in one step between the peak and the crossing.
+
 **Loops bench in the zero-current state.** The common-mode loop's operating point could land in the CMFB's state with no folding current, which read −40 degrees at tt. A .nodeset near the working point fixes it.
 
 **Copies that drift.** The loops bench repeats the ripple loop's devices around its integrator fixture, and the copy went stale twice while the ripple loop changed. A test now compares the copy's sizes with the ripple loop's netlist.
