@@ -85,12 +85,15 @@ SWEEP ?= tt:30 slow_cold:10 fast_hot:10
 SWEEP_DIR ?= build/sweep
 JOBS ?= 4
 sweep: setup
-	@for point in $(SWEEP); do \
+	@status=0; \
+	for point in $(SWEEP); do \
 	  corner=$${point%%:*}; samples=$${point##*:}; \
 	  echo "== chop at $$corner, $$samples samples"; \
-	  signoff sim signoff/novrip.toml chop --corner $$corner --samples $$samples -j $(JOBS) --out $(SWEEP_DIR)/$$corner || exit 1; \
-	done
-	$(PYTHON) -m measure.sweep $(addprefix $(SWEEP_DIR)/,$(SWEEP))
+	  signoff sim runs/recorded.toml chop --corner $$corner --samples $$samples -j $(JOBS) --out $(SWEEP_DIR)/$$corner || status=1; \
+	done; \
+	$(PYTHON) -m measure.sweep $(addprefix $(SWEEP_DIR)/,$(SWEEP)) || exit 1; \
+	if [ $$status != 0 ]; then echo "sweep: a row missed or a run failed at some seed, see above" >&2; fi; \
+	exit $$status
 
 # datasheet plots from the last whole signoff run; the chop sample is the one with the largest ripple
 plots: setup

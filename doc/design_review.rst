@@ -140,8 +140,8 @@ The first circuit met every binding row at tt, slow_cold and fast_hot. A second 
    * - DR20
      - Over ten seeds at ff, 125 C, 1.6 V the ripple read 15.6 uV, the offset 13.1 uV and the gain 39.714 dB. The ripple loop's suppression falls with the main loop's gain.
      - blocking
-     - The main loop's gain is restored (DR21), and Gm5's transconductance doubled, so the integrator holds less voltage.
-     - gain, offset, ripple and output_common_mode rows at fast_hot with vdd = 1.6 V over 6 seeds
+     - The main loop's gain is restored (DR21), and Gm5's transconductance doubled, so the integrator holds less voltage. With the extracted transconductor one seed still read 12.06 uV, because the integrating amplifier itself had only 43 dB there (its PMOS cascodes in triode). Its loads now run at a quarter of the density and its output common mode sits lower, for 75.9 dB at that crossing.
+     - gain, offset, ripple and output_common_mode rows at fast_hot with vdd = 1.6 V over 6 seeds; integrator_gain rows at five corners and at fast_hot with vdd = 1.6 V
    * - DR21
      - At 125 C and 1.6 V with low-R passives the gain read 39.73 to 39.76 dB against 39.7, and the held loop gain fell to 34.3 dB. The folding sources sat 50 to 100 mV from triode, and the cascode's vdd-referred bias drop grew with the same current.
      - blocking
@@ -185,8 +185,8 @@ The first circuit met every binding row at tt, slow_cold and fast_hot. A second 
    * - DR29
      - The integrator's loops ran on an ideal 2 uA source, and the CMFB loop in one held phase only.
      - minor
-     - The integrator is biased from the bias block with CH4, the hold switches and Gm5's gate load in place, and the CMFB loop is read in both held phases.
-     - local_loops row
+     - The integrator is biased from the bias block with CH4, the hold switches and Gm5's gate load in place, and the CMFB loop is read in both held phases. The inductor break first garbled one phase in the solver (141 against 58.4 degrees at tt), so the loop is now broken through buffered holds and the measurement refuses a phase that jumps.
+     - local_loops and local_loops_fast_hot_low rows
    * - DR30
      - The PSRR step took fast_hot to 2.1 V, and 141.9 dB at tt was an 8 nV shift.
      - minor

@@ -4,32 +4,32 @@
 * reference and mirrors
 xdiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2 uA from the bias block
 xsink_load pload nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 uA
-xload_reference_1 pload pload load_reference_stack1 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ load density, 0.5 uA
-xload_reference_2 load_reference_stack1 pload load_reference_stack2 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xload_reference_3 load_reference_stack2 pload load_reference_stack3 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xload_reference_4 load_reference_stack3 pload load_reference_stack4 vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xload_reference_5 load_reference_stack4 pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xload_reference_1 pload pload load_reference_stack1 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ load density, 0.5 uA
+xload_reference_2 load_reference_stack1 pload load_reference_stack2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xload_reference_3 load_reference_stack2 pload load_reference_stack3 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xload_reference_4 load_reference_stack3 pload load_reference_stack4 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xload_reference_5 load_reference_stack4 pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * common-mode reference
-xsource_reference ref_out pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.25 uA
-xshift_reference ref_out ref_in vss sky130_fd_pr__res_high_po w=0.35 l=500 $ output common mode about 0.12 V above the input
+xsource_reference ref_out pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.25 uA
+xshift_reference ref_out ref_in vss sky130_fd_pr__res_high_po w=0.35 l=200 $ output common mode 0.80 to 0.90 V, low enough for the PMOS side at 1.6 V and high enough for Gm5
 xdiode_reference ref_in ref_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ tracks the input pair threshold
 
 * cascode gates
-xsource_ncas ncas pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.25 uA
+xsource_ncas ncas pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.25 uA
 xdiode_ncas_1 ncas ncas diode_ncas_stack1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sets the input pair drain near 0.25 V above its tail
 xdiode_ncas_2 diode_ncas_stack1 ncas diode_ncas_stack2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xdiode_ncas_3 diode_ncas_stack2 ncas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsink_pcas pcas nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.25 uA
-xdiode_pcas pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ leaves about 0.4 V across the loads
+xdiode_pcas pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ leaves about 0.3 V across the loads at ff, 125 C
 
 * pseudo-resistor gates
 * The replicas share the pseudo-resistors' source at ref_in, so 25 nA through about 45 times
 * their W/L holds each pseudo-resistor between 45 and 70 Mohm over corners.
-xsource_npseudo_1 npseudo pload source_npseudo_stack1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 25 nA
-xsource_npseudo_2 source_npseudo_stack1 pload source_npseudo_stack2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsource_npseudo_3 source_npseudo_stack2 pload source_npseudo_stack3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsource_npseudo_4 source_npseudo_stack3 pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsource_npseudo_1 npseudo pload source_npseudo_stack1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 25 nA
+xsource_npseudo_2 source_npseudo_stack1 pload source_npseudo_stack2 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsource_npseudo_3 source_npseudo_stack2 pload source_npseudo_stack3 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsource_npseudo_4 source_npseudo_stack3 pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=6.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xreplica_n npseudo npseudo ref_in vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 45 times the pseudo-resistor W/L
 xsink_ppseudo_1 ppseudo nbias sink_ppseudo_stack1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=17 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 25 nA
 xsink_ppseudo_2 sink_ppseudo_stack1 nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=17 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -62,16 +62,16 @@ xcascode_pn outn pcas load_n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=
 xcascode_pp outp pcas load_p vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * loads
-xload_n_1 load_n pload load_n_stack1 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/Id near 5 keeps their offset share small
-xload_n_2 load_n_stack1 pload load_n_stack2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xload_n_3 load_n_stack2 pload load_n_stack3 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xload_n_4 load_n_stack3 pload load_n_stack4 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xload_n_5 load_n_stack4 pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xload_p_1 load_p pload load_p_stack1 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gm/Id near 5 keeps their offset share small
-xload_p_2 load_p_stack1 pload load_p_stack2 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xload_p_3 load_p_stack2 pload load_p_stack3 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xload_p_4 load_p_stack3 pload load_p_stack4 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xload_p_5 load_p_stack4 pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xload_n_1 load_n pload load_n_stack1 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ low density, so that the stack and its cascode fit in 0.7 V at ff, 125 C, 1.6 V
+xload_n_2 load_n_stack1 pload load_n_stack2 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xload_n_3 load_n_stack2 pload load_n_stack3 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xload_n_4 load_n_stack3 pload load_n_stack4 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xload_n_5 load_n_stack4 pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xload_p_1 load_p pload load_p_stack1 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ low density, so that the stack and its cascode fit in 0.7 V at ff, 125 C, 1.6 V
+xload_p_2 load_p_stack1 pload load_p_stack2 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xload_p_3 load_p_stack2 pload load_p_stack3 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xload_p_4 load_p_stack3 pload load_p_stack4 vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xload_p_5 load_p_stack4 pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * common-mode feedback
 xcm_sense_p cm_mirror cm_sense_p cm_tail_p vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=10 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ wide linear range

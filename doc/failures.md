@@ -66,6 +66,8 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 
 **Ripple at ff, 125 C, 1.6 V.** The residual ripple scales with the voltage that the integrator must hold to drive Gm5, and at low supply it reached 11.4 uV on one seed. Gm5's degeneration was halved (gm5 from about 3.3 to 6 uS) and its tails made a copy of the bias diode, which took that seed to 5.9 uV.
 
+**Integrator gain of 43 dB at ff, 125 C, 1.6 V.** With the extracted transconductor the same corner still read 12.06 uV on sample 1. The integrating amplifier alone (the integrator bench, biased from the bias block) had 79 to 85 dB of DC gain at tt, slow_cold, fast_hot and ff_cold_high, but 54.7 dB at ss_hot_low and 43.0 dB at fast_hot with 1.6 V, because its PMOS cascodes sat in triode (0.09 V across them). Their gate sat a fixed 1.1 V below vdd, the load stacks (five fingers of 20/20 at about 6.5 uA per square at ff, 125 C) needed more than 0.3 V, and the output common mode sat 1.0 V up. The loads and their reference now run at a quarter of that density (fingers of 40/10, the other pload mirrors rescaled to their old currents), the cascode gate diode is wider so the loads get about 0.3 V, and a shorter level-shift resistor puts the output common mode at 0.80 to 0.93 V. The gain now reads 75.9 dB at fast_hot with 1.6 V and 78.5 dB at ss_hot_low, and sample 1 reads 0.13 uV of ripple. The integrator's gain is a row of our own at five corners and at that crossing.
+
 **Charge on the floating gates in the non-overlap gap.** Both input-chopper phases are open in each gap, so the pairs' gates float and hold the charge that the opening switches leave. The complementary switches' pfet (lvt, W = 16 um, L = 0.35 um) carried about five times the nfet's channel charge and opened one inverter later, so the gates' common mode jumped by about 110 mV and the switches' charge mismatch left 0.9 mV (one sigma) across each pair. The error charge per gap was 12 fC (one sigma) at fast_hot. The switches are now NMOS only (W = 14 um, L = 0.15 um, about 650 Ohm at ss, 1.6 V, 125 C), and 0.5 pF MIM capacitors hold each gate. On a bench of one transconductor over ten seeds the error charge fell to 2.3 fC at fast_hot and 1.8 fC at tt, and on the whole circuit the worst ripple over six seeds at fast_hot went from 4.31 to 1.95 uV and the worst offset from 5.71 to 3.17 uV (schematic, before the core repairs above).
 
 **bias_ok releasing early.** The ready flag follows the constant-gm core's start-up device, which lets go as soon as the core carries any current. On a 1 ms ramp that is at 0.4 to 0.6 V of supply, with the bias near a few percent of its final current. A release at a supply threshold does not fit the corners, because the core's current still rises about 15% per volt and a threshold built from device thresholds moves the wrong way at ff and at ss. This is not mended yet (see the pending list).

@@ -100,11 +100,17 @@ The first circuit's column comes from the same deck run on a copy of the tree at
 | bench | slow_cold_2v0 | fast_hot_1v6 | ss_hot_low | ff_cold_high |
 |---|---|---|---|---|
 | main loop phase margin, both phases | 89.7 deg | 89.7 deg | 89.8 deg | 89.7 deg |
-| local loops, worst | 53.4 deg | 35.0 deg (CMFB, phase 2) | 55.5 deg | 55.7 deg |
+| local loops, worst | 53.4 deg | 35.0 deg (CMFB, phase 2, a solver error, see below) | 55.5 deg | 55.7 deg |
 | noise estimate at 125 C | 40.4 nV/rtHz | 35.7 nV/rtHz | 36.1 nV/rtHz | 40.2 nV/rtHz |
 | supply current | 143.8 uA | 246.9 uA | 253.6 uA | 142.4 uA |
 
-The CMFB loop at fast_hot_1v6 read 49.2 deg in phase 1 and 35.0 deg in phase 2, with the same operating point in both phases. An earlier series-injection measurement of the same loop during the repairs (a scratch deck, not kept) read 55.8 deg there, and the bench itself read 55.8 deg before a .nodeset was added to it. That case is kept as the row local_loops_fast_hot_low and stands in the pending list, as does the difference between the phases at tt (58.4 against 141 deg).
+The CMFB loop at fast_hot_1v6 read 49.2 deg in phase 1 and 35.0 deg in phase 2, with the same operating point in both phases, and at tt 58.4 deg against 141 deg. That was the solver, not the circuit: the 1e9 H break with the CMFB's loop gain of about 5·10⁶ left the AC matrix so ill-conditioned that the default solver garbled one phase with the extracted transconductor (see Design failures). With the loop broken through buffered holds, `signoff sim signoff/novrip.toml loops --corner tt,slow_cold,fast_hot,ss_hot_low,ff_cold_high --samples 0` and the same at fast_hot with `--at vdd=1.6` (extracted transconductor, the integrator of the next section) read both phases alike everywhere:
+
+| | tt | slow_cold | fast_hot | ss_hot_low | ff_cold_high | fast_hot, 1.6 V |
+|---|---|---|---|---|---|---|
+| CMFB, both phases | 58.3 deg at 360 kHz | 61.4 deg at 285 kHz | 56.0 deg at 449 kHz | 55.5 deg at 471 kHz | 59.9 deg at 280 kHz | 55.6 deg at 442 kHz |
+| integrator, differential | 72.0 deg | 72.8 deg | 72.1 deg | 72.3 deg | 71.7 deg | 72.3 deg |
+| integrator, common mode | 55.7 deg | 54.6 deg | 57.9 deg | 55.8 deg | 56.1 deg | 57.6 deg |
 
 The second command of `make crossings` runs the function bench at fs, −40 C, 2.0 V with high R and C, where the folding nodes rang at 24 to 31 MHz and the run did not finish in 40 minutes before the start-up repair. It now finishes with 0.263% of error.
 
