@@ -165,8 +165,8 @@ The first circuit met every binding row at tt, slow_cold and fast_hot. A second 
    * - DR25
      - On a 1 ms ramp bias_ok released the ripple loop's hold with the bias at 29 to 73% of its final current, and on the bias block alone it followed the supply from about 0.2 V.
      - serious
-     - Open. The flag still follows the start-up device. A release at a supply threshold does not fit the corners, because the core's current rises about 15% per volt.
-     - bias_ok_release row, pending
+     - The core is cascoded, so its current moves under 1% from 1.5 V of supply up, and bias_ok comes from a leg that copies the core's current through a resistor and needs about 0.4 V more supply than the core. The leg is compared with half the core's current, so mismatch moves only the supply at which it releases. A threshold on the current itself (a copy of the core with a longer degeneration) never released on sample 1 at tt and at fast_hot.
+     - bias_ok_release row, 1 us and 1 ms ramps at every corner
    * - DR26
      - The start-up figure was judged against the record's own final values, so a dead or latched circuit passed.
      - serious

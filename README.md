@@ -21,7 +21,7 @@ CH1's switches are LVT nfets alone, and a 0.5 pF capacitor holds each pair gate.
 
 CH3 sits at the drains of the two folded-cascode branches and swaps them onto the first-stage outputs op and on. Every element of a branch (folding source, both cascodes, sink) is therefore chopped, as are Gm1 and Gm2. Only the Miller output stage stays at DC, and its offset is divided by the first stage's gain. We first placed CH3 at F, as most chopper CFIAs do, but then the cascodes' mismatch was demodulated straight to DC (see the design review's DR13).
 
-The offsets reach the Miller stage as a 50 kHz square-wave current and would leave a triangle of up to half a volt at the output. Sense capacitors Cs pass that triangle into CH4, which demodulates it to DC, and a fully differential integrator drives Gm5, which injects a DC current at F that cancels the offset current. Cs blocks DC, so the ripple loop never sees the signal. Hold switches keep Gm5 at zero until the bias is up and while rrl_en is low.
+The offsets reach the Miller stage as a 50 kHz square-wave current and would leave a triangle of up to half a volt at the output. Sense capacitors Cs pass that triangle into CH4, which demodulates it to DC, and a fully differential integrator drives Gm5, which injects a DC current at F that cancels the offset current. Cs blocks DC, so the ripple loop never sees the signal. Hold switches keep Gm5 at zero until the bias is up and while rrl_en is low. The bias block raises bias_ok only once a leg that copies its core current through a resistor, and so needs about 0.4 V more supply than the core, carries at least half of that current. The core is cascoded and its current barely moves above its own knee, so the loop starts with the bias within a few percent of its final value on any supply ramp.
 
 The common-mode feedback senses the midpoint cm of the feedback network and sets the folding sources, whose current can fall to zero. Outputs that start at 0 V therefore pull the folding current down instead of latching. A slow integrating path beside the degenerated pair removes the pair's residual error, so the output common mode sits within a few millivolts of vdd/2. The PMOS cascodes take their gate from a stack of folding-source fingers at a higher current density, so their bias follows the folding sources' saturation voltage over process, supply and temperature.
 
@@ -83,7 +83,7 @@ Runs that are too long or too special for CI, such as the design review's cases,
 | output_stage | `netlist/output_stage.spice` | LVT common-source drivers, PMOS loads, 10 pF Miller capacitors with nulling resistors |
 | common_mode_feedback | `netlist/common_mode_feedback.spice` | vdd/2 divider, degenerated LVT pair and slow integrating path driving the folding sources |
 | ripple_loop | `netlist/ripple_loop.spice` | Cs, CH4, integrator with its CMFB and summing-node path, hold switches, Gm5 |
-| bias | `netlist/bias.spice` | constant-gm reference with start-up, mirrors, cascode gates, bias_ok |
+| bias | `netlist/bias.spice` | cascoded constant-gm reference with start-up, mirrors, cascode gates, and bias_ok from a leg that needs more headroom than the core |
 | clock_driver | `netlist/clock_driver.spice` | buffers for c1 and c2; cross-coupled d and db |
 | feedback_network | `netlist/feedback_network.spice` | R2 of 11 units in series, R1 of 8 units and a trim branch in parallel |
 | offset_dac | `netlist/offset_dac.spice` | two complementary 10-bit R-2R ladders, sign, gain and enable logic |

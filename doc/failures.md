@@ -70,7 +70,7 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 
 **Charge on the floating gates in the non-overlap gap.** Both input-chopper phases are open in each gap, so the pairs' gates float and hold the charge that the opening switches leave. The complementary switches' pfet (lvt, W = 16 um, L = 0.35 um) carried about five times the nfet's channel charge and opened one inverter later, so the gates' common mode jumped by about 110 mV and the switches' charge mismatch left 0.9 mV (one sigma) across each pair. The error charge per gap was 12 fC (one sigma) at fast_hot. The switches are now NMOS only (W = 14 um, L = 0.15 um, about 650 Ohm at ss, 1.6 V, 125 C), and 0.5 pF MIM capacitors hold each gate. On a bench of one transconductor over ten seeds the error charge fell to 2.3 fC at fast_hot and 1.8 fC at tt, and on the whole circuit the worst ripple over six seeds at fast_hot went from 4.31 to 1.95 uV and the worst offset from 5.71 to 3.17 uV (schematic, before the core repairs above).
 
-**bias_ok releasing early.** The ready flag follows the constant-gm core's start-up device, which lets go as soon as the core carries any current. On a 1 ms ramp that is at 0.4 to 0.6 V of supply, with the bias near a few percent of its final current. A release at a supply threshold does not fit the corners, because the core's current still rises about 15% per volt and a threshold built from device thresholds moves the wrong way at ff and at ss. This is not mended yet (see the pending list).
+**bias_ok releasing early.** The ready flag follows the constant-gm core's start-up device, which lets go as soon as the core carries any current. On a 1 ms ramp that is at 0.4 to 0.6 V of supply, with the bias near a few percent of its final current. A release at a supply threshold does not fit the corners, because the core's current still rose about 15% per volt and a threshold built from device thresholds moves the wrong way at ff and at ss. The core is now cascoded, and bias_ok comes from a leg that needs more headroom than the core (see the bias notes below).
 
 ## Layout
 
@@ -107,3 +107,11 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 **Copies that drift.** The loops bench repeats the ripple loop's devices around its integrator fixture, and the copy went stale twice while the ripple loop changed. A test now compares the copy's sizes with the ripple loop's netlist.
 
 **Block benches out of date.** The decks under benches/blocks ran from no target, modelled an old feedback network and put a diode in place of the ripple loop, while figures were still quoted from them. They were removed. The stability and loops benches include the one instance list (novrip_core), so no bench repeats novrip's wiring.
+
+## Bias
+
+**Bias that follows the supply.** The core's final current rose about 14% per volt at tt, because core_p1 and core_n2 see the supply as Vds, so a bias_ok released at 1.3 V of a ramp to 2.0 V found the bias about 10% low even with the core saturated. Both devices are now cascoded (core_n2 by an LVT device on ncas, core_p1 by an LVT device on a diode of its own). The core moves under 1% from 1.5 to 2.1 V, and a slightly wider core_p1 and a shorter degeneration keep every bias output within 0.3% of its earlier value at tt.
+
+**Replica detector off by the finger count.** A quarter-size copy of the core, built from single-finger devices, was meant to place bias_ok's threshold just under the core's own operating point. A one-finger nfet_01v8 carries 5.5% less than a quarter of the four-finger core_n1 at ss and 3 to 6% more at ff, at equal Vds, which moved the threshold by about ±7% over corners. At slow_cold bias_ok then stayed low at 1.6 V.
+
+**Replica detector that never released.** A full-size copy of the core, with its degeneration 2% longer, put the threshold at 93 to 96% of the final current without mismatch. With mismatch the copy's own devices move that threshold by a few percent, which is more than the 4 to 7% left above it. In the chop bench at tt, sample 1, bias_ok stayed at 0 V for the whole record, so the ripple loop never ran and the ripple read 1.57 mV (2.09 mV at fast_hot, sample 1). A threshold on the current itself has only the 10% between 90 and 100% to live in. bias_ok now comes from a leg that copies the core's current through 700 squares of poly into a copy of core_n1, so it needs about 0.4 V more supply than the core, and that leg is compared with half the core's current. On a 1 ms ramp the bias block alone (a scratch deck, not kept: the bias subcircuit with the ripple loop's bias diode as its load) released at 1.05 to 1.43 V of supply with the bias at 93.0 to 99.0% of its final value, over eight seeds at tt, slow_cold, fast_hot and ss_hot_low and the nominal draw at ff_cold_high. The halving leaves the comparison tens of percent away from a wrong decision, so mismatch moves only the supply at which it is made.

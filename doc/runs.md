@@ -120,6 +120,28 @@ The same crossings over six seeds, with the chop bench, are rows of the configur
 
 The row ripple_fast_hot_low misses on sample 1 of the whole signoff run of commit 814a26f (12.06 uV against 10). Its output was plotted and read. After a power-up swing of about −650 mV in the first 20 us the loops settle within 0.25 ms, and from then on the output carries a steady exponential triangle of 2.4 mV peak to peak at 50 kHz, each half rising with the main loop's time constant of about 5 us. That is the shape of an offset current that the ripple loop leaves uncancelled, not of charge at the chopper edges, so the ripple loop's gain at this corner is what falls short. The other five samples read 0.34 to 5.06 uV.
 
+The integrating amplifier was then run alone by the integrator bench (`signoff sim signoff/novrip.toml integrator --corner tt,slow_cold,fast_hot,ss_hot_low,ff_cold_high --samples 0`, biased from the bias block, with the same at fast_hot and `--at vdd=1.6`). On the netlist of commit 5493874 its DC gain was 79.2 to 85.3 dB at tt, slow_cold, fast_hot and ff_cold_high, 54.7 dB at ss_hot_low and 43.0 dB at fast_hot with 1.6 V, against the 72 dB that the plan's ripple-loop budget asks for. Its PMOS cascodes sat in triode there. After the repair (commit bdfdcd5, see Design failures) the same runs read:
+
+| | tt | slow_cold | fast_hot | ss_hot_low | ff_cold_high | fast_hot, 1.6 V |
+|---|---|---|---|---|---|---|
+| integrator gain | 85.5 dB | 82.3 dB | 83.8 dB | 78.5 dB | 84.7 dB | 75.9 dB |
+| integrator output common mode | 0.840 V | 0.804 V | 0.930 V | 0.915 V | 0.816 V | 0.901 V |
+
+`signoff sim signoff/novrip.toml chop --corner fast_hot --at vdd=1.6 --samples 2` on commit bdfdcd5 (extracted transconductor) then read a ripple of 0.13 uV on sample 1 (12.06 uV before) and 0.94 uV on sample 2 (5.06 uV before), with offsets of 1.01 and 1.31 uV and settling in 0.30 and 0.64 ms. The same netlist at tt and slow_cold over two samples (`--corner slow_cold,tt --samples 2`) read offsets of 0.46 to 1.06 uV, ripple of 0.38 to 0.72 uV, and settling of 0.38 and 0.74 ms at tt and 0.48 and 0.94 ms at slow_cold, so the slow_cold settling margin is unchanged.
+
+## bias_ok release (DR25)
+
+`signoff sim signoff/novrip.toml startup --corner tt,slow_cold,fast_hot,ss_hot_low,ff_cold_high --samples 0` on the netlist of the commit after bdfdcd5 (the cascoded bias core and the headroom leg, extracted transconductor, nominal draw):
+
+| ramp | | tt | slow_cold | fast_hot | ss_hot_low | ff_cold_high |
+|---|---|---|---|---|---|---|
+| 1 us | bias at release | 99.7% | 101.3% | 98.9% | 99.2% | 100.2% |
+| 1 us | start-up time | 51.1 us | 93.1 us | 33.1 us | 49.1 us | 51.1 us |
+| 1 ms | bias at release | 98.0% | 95.2% | 98.4% | 98.6% | 97.4% |
+| 1 ms | release time | 659 us | 686 us | 659 us | 869 us | 536 us |
+
+On the 1 ms ramp the release times put the leg's threshold at 1.07 to 1.39 V of supply, at least 0.21 V below the lowest final supply. The row runs at the nominal draw only. The bias block alone over eight seeds (Design failures, bias notes) released at 93.0 to 99.0% on the 1 ms ramp. Before the repair the same bench read 0.0005 to 1.7% on the 1 ms ramp. The supply current at tt rose from 182.2 to 189.2 uA, of which the leg and its half-current reference take about 6 uA.
+
 ## PSRR floor (DR30)
 
 `make psrr_floor` runs the PSRR bench at tt at reltol 1e-4 and 1e-5. During the repairs (an intermediate netlist, schematic transconductor) the offset shift was 7.26224 nV against 7.26218 nV, a difference of 0.05 pV, so the shift is not the solver's noise. The bench prints its own floor beside the figure, the larger of that solver error and the drift between two quiet windows.
