@@ -131,7 +131,7 @@ The integrating amplifier was then run alone by the integrator bench (`signoff s
 
 ## bias_ok release (DR25)
 
-`signoff sim signoff/novrip.toml startup --corner tt,slow_cold,fast_hot,ss_hot_low,ff_cold_high --samples 0` on the netlist of the commit after bdfdcd5 (the cascoded bias core and the headroom leg, extracted transconductor, nominal draw):
+`signoff sim signoff/novrip.toml startup --corner tt,slow_cold,fast_hot,ss_hot_low,ff_cold_high --samples 0` on commit d0d6a5b (the cascoded bias core and the headroom leg, extracted transconductor, nominal draw):
 
 | ramp | | tt | slow_cold | fast_hot | ss_hot_low | ff_cold_high |
 |---|---|---|---|---|---|---|
@@ -140,7 +140,7 @@ The integrating amplifier was then run alone by the integrator bench (`signoff s
 | 1 ms | bias at release | 98.0% | 95.2% | 98.4% | 98.6% | 97.4% |
 | 1 ms | release time | 659 us | 686 us | 659 us | 869 us | 536 us |
 
-On the 1 ms ramp the release times put the leg's threshold at 1.07 to 1.39 V of supply, at least 0.21 V below the lowest final supply. The row runs at the nominal draw only. The bias block alone over eight seeds (Design failures, bias notes) released at 93.0 to 99.0% on the 1 ms ramp. Before the repair the same bench read 0.0005 to 1.7% on the 1 ms ramp. The supply current at tt rose from 182.2 to 189.2 uA, of which the leg and its half-current reference take about 6 uA.
+On the 1 ms ramp the release times put the leg's threshold at 1.07 to 1.39 V of supply, at least 0.21 V below the lowest final supply. The row runs at the nominal draw only. The bias block alone over eight seeds (Design failures, bias notes) released at 93.0 to 99.0% on the 1 ms ramp. Before the repair the same bench read 0.0005 to 1.7% on the 1 ms ramp. The supply current at tt rose from 182.2 to 189.2 uA, of which the leg and its half-current reference take about 6 uA. `signoff sim runs/recorded.toml chop --corner slow_cold --samples 2` on the same commit read settling in 0.18 and 0.52 ms (0.48 and 0.94 ms on bdfdcd5), offsets of 1.63 and 0.16 uV and ripple of 1.45 and 0.90 uV.
 
 ## PSRR floor (DR30)
 
