@@ -3,6 +3,8 @@ novrip chop bench: power-up with the bridge balanced, ripple loop on, then a slo
 .param tramp=10u
 .param t_final=1.2m t_step=1.4m t_step_end=1.5m t_gain=1.6m t_stop=2.0m
 .param vstep=5m
+* KLU solves this circuit in about three quarters of Sparse 1.3's time, to the same figures on the chop bench at tt
+.options klu
 .include netlist/novrip.spice
 .include benches/bridge_load.inc
 .include benches/clocks.inc

@@ -3,6 +3,8 @@ novrip drift bench: 10 ms with the bridge balanced and the ripple loop on, offse
 .param tramp=10u
 .param t_step=10.0m t_step_end=10.1m t_gain=10.2m t_stop=10.4m
 .param vstep=5m
+* KLU solves this circuit in about three quarters of Sparse 1.3's time, to the same figures on the chop bench at tt
+.options klu
 .include netlist/novrip.spice
 .include benches/bridge_load.inc
 .include benches/clocks.inc

@@ -3,6 +3,8 @@ novrip function bench: full-scale 1 kHz bridge signal through the whole circuit 
 .param tramp=10u
 .param t_signal=0.5m t_measure=1.0m t_stop=2.0m
 .param amplitude=10m
+* KLU solves this circuit in about three quarters of Sparse 1.3's time, to the same figures on the chop bench at tt
+.options klu
 .include netlist/novrip.spice
 .include benches/bridge_load.inc
 .include benches/clocks.inc

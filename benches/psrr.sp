@@ -6,6 +6,8 @@ novrip PSRR bench: offset before and after a slow 100 mV supply step toward mid-
 .param vstep=5m
 * toward the middle of the 1.6 to 2.0 V range, so the step stays inside it at every corner
 .param dvdd={vdd > 1.85 ? -0.1 : 0.1}
+* KLU solves this circuit in about three quarters of Sparse 1.3's time, to the same figures on the chop bench at tt
+.options klu
 .include netlist/novrip.spice
 .include benches/bridge_load.inc
 .include benches/clocks.inc

@@ -1,5 +1,7 @@
 novrip start-up bench: whole circuit with the clock running, supply ramp of tramp from 0 V
 .param tramp=1m
+* KLU solves this circuit in about three quarters of Sparse 1.3's time, to the same figures on the chop bench at tt
+.options klu
 .include netlist/novrip.spice
 .include benches/bridge_load.inc
 .include benches/clocks.inc

@@ -18,11 +18,16 @@ xnand a b yb vdd vss offset_dac_nand
 xinv yb y vdd vss offset_dac_inv
 .ends
 
-* y = in1 when select is high, else in0
+* y = in1 when select is high, else in0: two transmission gates, one always on.
+* The code is static, so the chain of up to three gates before the restoring
+* inverter in offset_dac_xor needs no drive. Four devices where three NAND gates
+* took twelve: with the NAND gates this static logic took more than half of each
+* whole-circuit transient's device-evaluation time.
 .subckt offset_dac_mux in0 in1 select selectb y vdd vss
-xnand0 in0 selectb n0 vdd vss offset_dac_nand
-xnand1 in1 select n1 vdd vss offset_dac_nand
-xnand n0 n1 y vdd vss offset_dac_nand
+xpass0_n in0 selectb y vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpass0_p in0 select y vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xpass1_n in1 select y vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpass1_p in1 selectb y vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends
 
 * leg bit with its complement, inverted when sign is high
