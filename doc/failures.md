@@ -32,6 +32,8 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 
 **DAC mismatch at code 0.** Resistor mismatch gave 0.9 to 3.2 uV at code 0 over six seeds. The top two ladder stages now have four times the area, and the same seeds give 0.2 to 1.8 uV.
 
+**DAC logic that made CI time out.** The DAC's select and sign multiplexers were three NAND gates each (25 of them, 300 of the whole circuit's 685 transistors). In every whole-circuit transient the static decode logic took more than half of ngspice's device-evaluation time, though its inputs never move: on 0.2 ms of the chop deck at tt, 76 s with the NAND multiplexers, 44 s with transmission-gate multiplexers and 23 s with the logic replaced by ideal sources (scratch runs of the same deck, two to four at a time on the 8 cores). A clean-clone CI of the commit before took longer than the two hours that a CI run may take. Each multiplexer is now a pair of transmission gates (100 transistors in all), and the transient benches solve with KLU; a 2 ms chop run at tt takes 6.3 min instead of 13.9 with the same five figures to the last printed digit. A new row of our own, dac_logic, checks every one of the 1024 input words on the DAC alone at the five corners, because the gates pass levels through up to three of them before an inverter restores them. ngspice's device bypass (bypass=1) was tried first and not kept: it cut the chop run at tt to 6.4 min with KLU, but moved the ripple from 0.013 to 0.37 uV and the settling from 0.08 to 0.54 ms, and the AC benches then read a loop gain near zero.
+
 ## Ripple reduction loop
 
 **Integrator CMFB with no tail current.** The CMFB pair's drains went straight into an NMOS diode with nothing sourcing current, so the tail was off and the integrator outputs sat at vdd. A PMOS mirror now feeds the diode that sets the tail.

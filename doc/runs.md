@@ -156,6 +156,32 @@ On the 1 ms ramp the release times put the leg's threshold at 1.07 to 1.39 V of 
 
 From the second millisecond on the offset moves by 8 pV in all, so no slow path (the summing nodes' common mode of DR9, leakage at 125 C) walks the offset within 10 ms at this corner. No seeded draw was run.
 
+## Simulation cost of the DAC logic
+
+Scratch runs of the chop deck cut to 0.2 ms at tt (the deck and cells that `signoff sim signoff/novrip.toml chop --corner tt --samples 0` wrote at commit 677b95f, run by hand with signoff's start-up file, two to four at a time on the 8 cores; ngspice's `rusage all`). Every variant took 3881 to 3919 accepted steps and 15 775 to 16 778 Newton iterations, so the time is the cost of each iteration.
+
+| variant | analysis time | device evaluation |
+|---|---|---|
+| as committed (Sparse 1.3) | 76.5 to 78.9 s | 56.2 to 57.7 s |
+| KLU | 61.2 s | 46.3 s |
+| the DAC's NAND multiplexers of the sign stage only replaced by transmission gates | 57.8 s | 43.1 s |
+| all 25 multiplexers as transmission gates | 43.9 s | 33.2 s |
+| all 25 multiplexers as transmission gates, KLU | 34.1 s | 25.4 s |
+| the DAC's logic replaced by ideal sources (not a design; for scale) | 22.6 to 24.5 s | 17.2 to 18.9 s |
+| device bypass (bypass=1) | 48.2 s | 31.7 s |
+
+The whole 2 ms chop run at tt (`signoff sim signoff/novrip.toml chop --corner tt --samples 0`): 13.9 min of CPU at 677b95f; 7.8 min with the transmission-gate multiplexers; 6.3 min with them and KLU, commit 4b25baa. All three printed gain 39.989 dB, offset 0.15448 uV, ripple 0.013239 uV, settling 0.08 ms and output common mode −2.1409 mV. With bypass=1 and KLU the same run took 6.4 min but printed offset 0.24852 uV, ripple 0.36743 uV and settling 0.54 ms, and the stability, loops and noise benches read a loop gain of 1.6·10⁻⁸ and a noise of 6·10¹⁴ nV/rtHz, so bypass is not used.
+
+The DAC logic bench (`signoff sim signoff/novrip.toml dac_logic --corner C --samples 0`, schematic, the netlist of 4b25baa): all 1024 input words on the DAC alone, 22 leg drives each.
+
+| corner | wrong legs | worst leg from its rail |
+|---|---|---|
+| tt | 0 | 0.39% of vdd |
+| slow_cold | 0 | 0.46% of vdd |
+| fast_hot | 0 | 0.36% of vdd |
+| ss_hot_low | 0 | 0.56% of vdd |
+| ff_cold_high | 0 | 0.27% of vdd |
+
 ## CI time
 
 `.ci/run` on a clean clone of commit 814a26f (an empty HOME, CI=true, no standard input, a read-only copy of the shared folder beside it) passed in 47 min 45 s of wall time and 326 min of CPU on this machine's 8 cores: 116 measurement tests, `signoff run signoff/novrip.toml` (SIGNOFF OPEN, with every failure in the pending list) and `signoff run signoff/transconductor.toml` (SIGNOFF PASS). That is past the 30 minutes that CI aims at and past the plan's 200 CPU minutes. The five corners of the function, start-up and PSRR rows, the 36 chop runs (18 of them for rows of our own) and six function runs at ss_hot_low make most of it. On a 2-core machine it would take about 165 min, over the 120 minutes that a CI run may take, an estimate from the CPU time that was not run.
