@@ -2,16 +2,18 @@
 .subckt common_mode_feedback cm ctl nbias vdd vss
 
 * half-supply reference
-xtop_0 vdd top_1 vss sky130_fd_pr__res_high_po w=0.35 l=96
-xtop_1 top_1 top_2 vss sky130_fd_pr__res_high_po w=0.35 l=96
-xtop_2 top_2 top_3 vss sky130_fd_pr__res_high_po w=0.35 l=96
-xtop_3 top_3 top_4 vss sky130_fd_pr__res_high_po w=0.35 l=96
-xtop_4 top_4 reference vss sky130_fd_pr__res_high_po w=0.35 l=96
-xbottom_0 reference bottom_1 vss sky130_fd_pr__res_high_po w=0.35 l=96
-xbottom_1 bottom_1 bottom_2 vss sky130_fd_pr__res_high_po w=0.35 l=96
-xbottom_2 bottom_2 bottom_3 vss sky130_fd_pr__res_high_po w=0.35 l=96
-xbottom_3 bottom_3 bottom_4 vss sky130_fd_pr__res_high_po w=0.35 l=96
-xbottom_4 bottom_4 vss vss sky130_fd_pr__res_high_po w=0.35 l=96
+* w = 0.7 um, twice the narrowest, halves the divider's mismatch (0.57 mV sigma at tt
+* against 1.14 mV at w = 0.35 um); the length doubles with it to keep 0.5 MOhm a side.
+xtop_0 vdd top_1 vss sky130_fd_pr__res_high_po w=0.7 l=192
+xtop_1 top_1 top_2 vss sky130_fd_pr__res_high_po w=0.7 l=192
+xtop_2 top_2 top_3 vss sky130_fd_pr__res_high_po w=0.7 l=192
+xtop_3 top_3 top_4 vss sky130_fd_pr__res_high_po w=0.7 l=192
+xtop_4 top_4 reference vss sky130_fd_pr__res_high_po w=0.7 l=192
+xbottom_0 reference bottom_1 vss sky130_fd_pr__res_high_po w=0.7 l=192
+xbottom_1 bottom_1 bottom_2 vss sky130_fd_pr__res_high_po w=0.7 l=192
+xbottom_2 bottom_2 bottom_3 vss sky130_fd_pr__res_high_po w=0.7 l=192
+xbottom_3 bottom_3 bottom_4 vss sky130_fd_pr__res_high_po w=0.7 l=192
+xbottom_4 bottom_4 vss vss sky130_fd_pr__res_high_po w=0.7 l=192
 
 * degenerated pair
 * Only the sense side feeds the control diode. A low cm therefore takes the folding
@@ -25,11 +27,11 @@ xtail_reference source_reference nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 n
 * slow integrating path
 * The degenerated pair alone leaves the common mode off by the folding current's mismatch
 * over its transconductance, so this path integrates the error away. A low cm turns it off too.
-xslow_sense slow_mirror cm slow_tail vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak inversion at 50 nA, long against the drain voltage difference
-xslow_reference slow reference slow_tail vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xslow_sense slow_mirror cm slow_tail vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion at 50 nA; this pair and its mirror set the common mode's mismatch, so both are large (1.2 mV sigma at cm against 3.3 mV at 2/8 and 1/8)
+xslow_reference slow reference slow_tail vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xslow_tail slow_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 0.1 uA, sets the slew with the capacitor
-xslow_mirror_diode slow_mirror slow_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xslow_mirror slow slow_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xslow_mirror_diode slow_mirror slow_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ its 2.2 pF with the other half puts a pole near 50 kHz, far below the main path's crossover, where the slow path is small
+xslow_mirror slow slow_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xslow_integrate slow vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, zero about a decade below the crossover
 xslow_sink ctl slow slow_source vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1 uA
 xslow_degeneration slow_source vss vss sky130_fd_pr__res_high_po w=0.35 l=220 $ 200 kOhm, lowers the sink's gain
