@@ -212,5 +212,15 @@ The first circuit met every binding row at tt, slow_cold and fast_hot. A second 
      - minor
      - Debian's python3-numpy and python3-pytest, and a virtual environment under build/.
      - CI on a clean clone with an empty HOME
+   * - DR35
+     - Found on the project's CI: a clean-clone CI run took longer than the two hours a run may take, because the offset DAC's static decode logic (300 of 685 transistors) took more than half of every whole-circuit transient's device-evaluation time.
+     - serious
+     - Transmission-gate multiplexers (100 transistors in the DAC's logic) and KLU in the transient benches: a chop run at tt takes 6.3 min instead of 13.9 with the same figures.
+     - dac_logic row at five corners (every one of 1024 input words, no wrong leg); timed CI run, recorded
+   * - DR36
+     - Found by the long mismatch sweep: the output common mode spread with a sigma of 4.2 mV at tt and read 12.5 mV at one of 30 seeds against the ±15 mV row, set by the CMFB's integrating path's pair and mirror.
+     - minor
+     - That pair and mirror at 8/16, the half-supply divider at twice the width.
+     - output_common_mode rows; the long sweep repeated on the new netlist, recorded
 
 A further review of the plan sent one more case: the mismatch of unchopped PMOS cascodes at the folding nodes gives a DC offset that can exceed 15 uV. It held for the plan as first written and is DR13 above, mended before that review by moving CH3 to the branch drains.

@@ -86,7 +86,7 @@ Runs that are too long or too special for CI, such as the design review's cases,
 | bias | `netlist/bias.spice` | cascoded constant-gm reference with start-up, mirrors, cascode gates, and bias_ok from a leg that needs more headroom than the core |
 | clock_driver | `netlist/clock_driver.spice` | buffers for c1 and c2; cross-coupled d and db |
 | feedback_network | `netlist/feedback_network.spice` | R2 of 11 units in series, R1 of 8 units and a trim branch in parallel |
-| offset_dac | `netlist/offset_dac.spice` | two complementary 10-bit R-2R ladders, sign, gain and enable logic |
+| offset_dac | `netlist/offset_dac.spice` | two complementary 10-bit R-2R ladders, sign, gain and enable logic; the gain shift is made of transmission-gate multiplexers |
 | novrip | `netlist/novrip.spice` | novrip_core, the instances above with Gm2's inputs and the CMFB input as ports of their own, and novrip, which joins them to the feedback network |
 
 The drawn transconductor measures 39.2 by 75.1 um (2,946 um², from `signoff run signoff/transconductor.toml`).
@@ -114,8 +114,8 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 While designing, `make sim BENCH=chop CORNER=tt` (or `signoff sim signoff/novrip.toml chop --corner tt`) runs one bench at one corner. `make layout` draws the transconductor and `make layout-plot` renders its picture. Runs too long or too special for CI have targets of their own, and their results are kept in the Recorded runs document under `doc/`: `make recorded` (the design review's cases), `make crossings` (each block's shortest bench at the crossings of the ranges), `make sweep` (the chop bench over 30 seeds at tt and 10 at each of slow_cold and fast_hot), `make drift` (10 ms at fast_hot) and `make psrr_floor` (the PSRR bench at ten times tighter reltol).
 
-Benches are plain ngspice decks in `benches/`. They drive the real bridge (four 5 kOhm resistors from their own source), clocks with 5 ns edges and a 50 ns gap through 1 kOhm, and the 100 kOhm and 10 pF load with 2 pF a side. Whatever is computed outside ngspice (period averages, the chopping-tone amplitude, settling, the delay-removed function error, the noise floor, phase margins, the start-up operating point) is in `measure/`, with its tests in `tests/`.
+Benches are plain ngspice decks in `benches/`. They drive the real bridge (four 5 kOhm resistors from their own source), clocks with 5 ns edges and a 50 ns gap through 1 kOhm, and the 100 kOhm and 10 pF load with 2 pF a side. One bench holds the offset DAC alone: `benches/dac_logic.sp` steps through all 1024 input words (six code bits, sign, two gain bits, enable) and `measure/dac_logic.py` counts the ladder legs that sit more than 10% of vdd from the level the word asks for; its row, dac_logic, is one of our own at all five corners. Whatever is computed outside ngspice (period averages, the chopping-tone amplitude, settling, the delay-removed function error, the noise floor, phase margins, the start-up operating point) is in `measure/`, with its tests in `tests/`.
 
 ## Status
 
-Every binding row on transistors is met at tt, slow_cold and fast_hot over the six seeds, with the extracted transconductor. These parts are not built or not run yet and stand in `signoff/pending`: the Python model and its model_ripple row, the configuration logic novrip_control with its bench, reset test and flow, the planted model and logic faults, and the long mismatch sweep, which is a make target whose full record has not been run on the present netlist. The Design review document keeps the review's findings, and Design failures the failures met while designing, both under `doc/`.
+Every binding row on transistors is met at tt, slow_cold and fast_hot over the six seeds, with the extracted transconductor. These parts are not built or not run yet and stand in `signoff/pending`: the Python model and its model_ripple row, the configuration logic novrip_control with its bench, reset test and flow, and the planted model and logic faults. The long mismatch sweep (`make sweep`) met every row it judges at every one of its 50 samples; its record is in the Recorded runs document. The Design review document keeps the review's findings, and Design failures the failures met while designing, both under `doc/`.

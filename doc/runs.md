@@ -156,6 +156,22 @@ On the 1 ms ramp the release times put the leg's threshold at 1.07 to 1.39 V of 
 
 From the second millisecond on the offset moves by 8 pV in all, so no slow path (the summing nodes' common mode of DR9, leakage at 125 C) walks the offset within 10 ms at this corner. No seeded draw was run.
 
+## Mismatch sweep
+
+The chop bench over 30 fixed-seed mismatch samples at tt and 10 at each of slow_cold and fast_hot, with the extracted transconductor as Gm1 and Gm2, run as `signoff sim runs/recorded.toml chop --corner C --samples N` for the three corners side by side (4, 2 and 2 jobs), which is what `make sweep` runs one corner after another. Each sweep took 23 to 25 minutes of wall time on this machine's 8 cores. The tables are printed by `python3 -m measure.sweep` over the three run folders; the output common mode's figures are read from the same records' out_cm_mv, because the configuration of recorded runs has no row for it.
+
+On commit 6e567d8, the present circuit:
+
+| Corner | Samples | Offset worst (uV) | Offset mean | Offset sigma | Ripple worst (uV) | Ripple mean | Ripple sigma |
+|---|---|---|---|---|---|---|---|
+| tt | 30 | 2.21 | 0.781 | 0.589 | 4.04 | 1.69 | 1.07 |
+| slow_cold | 10 | 2.32 | 0.956 | 0.613 | 4.52 | 1.82 | 1.26 |
+| fast_hot | 10 | 2.22 | 1.04 | 0.661 | 4.2 | 1.87 | 1.26 |
+
+Every row that the run judges is met at every sample: gain 39.853 to 40.090 dB (39.7 to 40.3), offset at most 2.32 uV (15), ripple at most 4.52 uV (10), settling at most 0.78 ms (1) and the offset_5uv stretch row at most 2.32 uV (5). The ripple limit lies more than six sigma above the mean at each corner; the ripple is a magnitude and not normally distributed, so that figure is only a guide. The output common mode lies from −4.9 to +2.5 mV of vdd/2 at tt (mean −2.15, sigma 1.59 mV), −1.8 to +2.8 mV at slow_cold (mean 0.59, sigma 1.48) and −7.0 to −2.9 mV at fast_hot (mean −4.82, sigma 1.34), against the ±15 mV of our own row.
+
+The first sweep, on commit 25c6158, gave the same offset and ripple to within 0.04 uV (worst ripple 4.08, 4.53 and 4.20 uV, worst offset 2.21, 2.32 and 2.22 uV) and met every row it judges, but its output common mode spread with a sigma of 4.2 mV at tt (mean −1.07) and read +12.5 mV at tt sample 29, 2.5 mV inside the ±15 mV row. The common-mode feedback's integrating path and half-supply divider were enlarged for that (see Design failures, "Output common mode 12.5 mV off at one mismatch seed"), and the sweep was repeated on the new netlist.
+
 ## Simulation cost of the DAC logic
 
 Scratch runs of the chop deck cut to 0.2 ms at tt (the deck and cells that `signoff sim signoff/novrip.toml chop --corner tt --samples 0` wrote at commit 677b95f, run by hand with signoff's start-up file, two to four at a time on the 8 cores; ngspice's `rusage all`). Every variant took 3881 to 3919 accepted steps and 15 775 to 16 778 Newton iterations, so the time is the cost of each iteration.
