@@ -19,11 +19,16 @@ rbridge_n mid inn 2.5k noisy=0
 xdut inp inn fp fn c1 c2 nbias_gm 0 transconductor
 
 * next stage: the folded cascode, its chopper held in phase 1, and its common-mode feedback,
-* which sets the folding current as in the whole circuit; the outputs' midpoint is read noiselessly
+* which sets the folding current as in the whole circuit; the outputs' midpoint is read noiselessly.
+* In the whole circuit the output stage inverts op and on before the CMFB senses them. Without
+* it the CMFB's loop is positive, and the operating point settles at a rail (at slow_cold,
+* 125 C it fell to the state with no folding current). A noiseless inverted copy of the
+* midpoint restores the whole circuit's sign.
 .include netlist/folded_cascode.spice
 .include netlist/common_mode_feedback.spice
 xfc fp fn op on d db ctl pcas ncas nbias_fc vdd 0 folded_cascode
-xcmfb cm ctl nbias_cmfb vdd 0 common_mode_feedback
+bcm_sense cm_sense 0 v = {vdd} - v(cm)
+xcmfb cm_sense ctl nbias_cmfb vdd 0 common_mode_feedback
 vd ds 0 {vdd}
 vdb dbs 0 0
 rd ds d 1k

@@ -88,6 +88,8 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 
 **Noise bench of the transconductor in the wrong state.** The CMFB in that bench found its zero-current state at the operating point. A .nodeset near the working point fixes it.
 
+**Noise bench of the transconductor at a rail.** The clean-clone CI run of commit 86a3af3 read 2.99·10¹¹ nV/rtHz at slow_cold, 125 C in `signoff run signoff/transconductor.toml`: the operating point had op, on and cm at 0 V and no folding current, although the bias ran. The bench fed the outputs' midpoint straight to the CMFB, while in the whole circuit the output stage inverts it first, so the bench's common-mode loop was positive and its operating point could only sit at a rail or at an unstable balance. With the CMFB of commit 25c6158 put back into the same deck, the operating point had cm at 1.47 V instead of 0.8 V at that corner, so the earlier figures at slow_cold were read away from the working point too. The CMFB now senses a noiseless inverted copy of the midpoint, and cm sits at 0.903, 0.802 and 1.004 V (tt, slow_cold, fast_hot at 125 C), with 29.6, 32.5 and 26.6 nV/rtHz (`signoff sim signoff/transconductor.toml noise`, extracted cell).
+
 ## Measurements
 
 **Start-up passed a dead circuit.** Settling was judged against the record's own final values, so a record with 2 nA of supply current and outputs stuck at 10 mV gave 60 us. The figure now fails unless the record ends at the amplifier's operating point.
