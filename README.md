@@ -27,50 +27,53 @@ The common-mode feedback senses the midpoint cm of the feedback network and sets
 
 ## Results
 
-The figures come from the whole run `signoff run signoff/novrip.toml` of commit 814a26f, made by `.ci/run` on a clean clone with an empty HOME, which CI repeats on every landing with the same seeds. In every whole-circuit bench Gm1 and Gm2 are the extracted transconductor, and every other block is the schematic. signoff marks such a run "schematic" because most of its blocks are, and the run's own netlist (cells.spice in each run folder) shows the extracted cell. Each cell of the table is the worst value at that corner: over 6 fixed-seed mismatch samples for the chop rows and the function at ss_hot_low, and at 125 C at every corner for noise. The table is made by `python3 -m measure.results signoff/novrip.toml build/signoff/novrip/spec/values.csv` after that run.
+The figures come from the whole run `signoff run signoff/novrip.toml` of commit c19490d, made by `.ci/run` on a clean clone with an empty HOME, which CI repeats on every landing with the same seeds. In every whole-circuit bench Gm1 and Gm2 are the extracted transconductor, and every other block is the schematic. signoff marks such a run "schematic" because most of its blocks are, and the run's own netlist (cells.spice in each run folder) shows the extracted cell. Each cell of the table is the worst value at that corner: over 6 fixed-seed mismatch samples for the chop rows and the function at ss_hot_low, and at 125 C at every corner for noise. The table is made by `python3 -m measure.results signoff/novrip.toml build/signoff/novrip/spec/values.csv` after that run.
 
 | Row | Limit | tt | slow_cold | fast_hot | ss_hot_low | ff_cold_high | Netlist |
 |---|---|---|---|---|---|---|---|
-| gain | 39.7 to 40.3 dB | 40.07 | 40.09 | 40.05 | not a corner of the row | not a corner of the row | schematic |
-| offset | at most 15 uV | 1.168 | 1.096 | 1.355 | not a corner of the row | not a corner of the row | schematic |
-| ripple | at most 10 uV | 2.951 | 3.253 | 3.147 | not a corner of the row | not a corner of the row | schematic |
-| settling | at most 1 ms | 0.66 | 0.94 | 0.52 | not a corner of the row | not a corner of the row | schematic |
-| noise | at most 45 nV/rtHz | 38.27 | 42.2 | 34.55 | 36.15 | 40.2 | schematic |
-| phase_margin | at least 55 deg | 89.63 | 92.26 | 89.51 | 89.84 | 89.71 | schematic |
-| supply_current | at most 300 uA | 182.2 | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | schematic |
-| psrr (stretch) | at least 90 dB | 144.7 | 143.9 | 137.3 | 161 | 157 | schematic |
-| offset_5uv (stretch) | at most 5 uV | 1.168 | 1.096 | 1.355 | not a corner of the row | not a corner of the row | schematic |
-| function_typical | at most 5 % | 0.2829 | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | schematic |
-| function | at most 5 % | 0.2829 | 0.377 | 0.2715 | 0.5365 | 0.2779 | schematic |
-| local_loops | at least 45 deg | 55.36 | 54.34 | 56.05 | 55.5 | 55.72 | schematic |
-| startup | at most 100 us | 58 | 93.1 | 60 | 60 | 58 | schematic |
+| gain | 39.7 to 40.3 dB | 39.89 | 39.85 | 39.91 | not a corner of the row | not a corner of the row | schematic |
+| offset | at most 15 uV | 1.92 | 2.319 | 2.222 | not a corner of the row | not a corner of the row | schematic |
+| ripple | at most 10 uV | 3.843 | 3.281 | 4.202 | not a corner of the row | not a corner of the row | schematic |
+| settling | at most 1 ms | 0.64 | 0.74 | 0.52 | not a corner of the row | not a corner of the row | schematic |
+| noise | at most 45 nV/rtHz | 37.83 | 41.39 | 34.32 | 35.09 | 40.37 | schematic |
+| phase_margin | at least 55 deg | 89.62 | 92.8 | 89.51 | 90 | 89.71 | schematic |
+| supply_current | at most 300 uA | 189.4 | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | schematic |
+| psrr (stretch) | at least 90 dB | 144.7 | 143.9 | 137.3 | 162.8 | 157.1 | schematic |
+| offset_5uv (stretch) | at most 5 uV | 1.92 | 2.319 | 2.222 | not a corner of the row | not a corner of the row | schematic |
+| function_typical | at most 5 % | 0.2805 | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | schematic |
+| function | at most 5 % | 0.2805 | 0.3791 | 0.2707 | 0.6606 | 0.3151 | schematic |
+| local_loops | at least 45 deg | 55.69 | 54.53 | 53.35 | 52.56 | 55.85 | schematic |
+| startup | at most 100 us | 60 | 87.1 | 60 | 60 | 60 | schematic |
 | model_ripple | at most 20 % | not run | not run | not run | not a corner of the row | not a corner of the row | not run |
 | logic_bench | at most 0 | not run | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | not run |
 | logic_reset | at most 0 | not run | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | not run |
 | logic_slack | at least 0 ns | not run | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | not run |
 | logic_violations | at most 0 | not run | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | not run |
-| gain_fast_hot_low | 39.7 to 40.3 dB | not a corner of the row | not a corner of the row | 39.94 | not a corner of the row | not a corner of the row | schematic |
-| offset_fast_hot_low | at most 15 uV | not a corner of the row | not a corner of the row | 2.211 | not a corner of the row | not a corner of the row | schematic |
-| ripple_fast_hot_low | at most 10 uV | not a corner of the row | not a corner of the row | 12.06 | not a corner of the row | not a corner of the row | schematic |
-| gain_ss_hot_low | 39.7 to 40.3 dB | not a corner of the row | not a corner of the row | not a corner of the row | 39.93 | not a corner of the row | schematic |
-| function_ss_hot_low | at most 5 % | not a corner of the row | not a corner of the row | not a corner of the row | 0.8882 | not a corner of the row | schematic |
-| output_common_mode | -15 to 15 mV | -4.6 | 6.603 | -7.701 | 4.688 | not a corner of the row | schematic |
-| output_common_mode_fast_hot_low | -15 to 15 mV | not a corner of the row | not a corner of the row | -4.397 | not a corner of the row | not a corner of the row | schematic |
-| local_loops_fast_hot_low | at least 45 deg | not a corner of the row | not a corner of the row | 34.98 | not a corner of the row | not a corner of the row | schematic |
-| offset_gap | at most 15 uV | not a corner of the row | not a corner of the row | 3.087 | not a corner of the row | not a corner of the row | schematic |
-| ripple_gap | at most 10 uV | not a corner of the row | not a corner of the row | 3.213 | not a corner of the row | not a corner of the row | schematic |
-| bias_ok_release | at least 90 % | 0.09148 | 1.663 | 0.002108 | 0.0005357 | 0.3162 | schematic |
+| gain_fast_hot_low | 39.7 to 40.3 dB | not a corner of the row | not a corner of the row | 39.87 | not a corner of the row | not a corner of the row | schematic |
+| offset_fast_hot_low | at most 15 uV | not a corner of the row | not a corner of the row | 4.328 | not a corner of the row | not a corner of the row | schematic |
+| ripple_fast_hot_low | at most 10 uV | not a corner of the row | not a corner of the row | 3.695 | not a corner of the row | not a corner of the row | schematic |
+| gain_ss_hot_low | 39.7 to 40.3 dB | not a corner of the row | not a corner of the row | not a corner of the row | 39.86 | not a corner of the row | schematic |
+| function_ss_hot_low | at most 5 % | not a corner of the row | not a corner of the row | not a corner of the row | 1.78 | not a corner of the row | schematic |
+| output_common_mode | -15 to 15 mV | -4.025 | 2.526 | -6.532 | -2.28 | not a corner of the row | schematic |
+| output_common_mode_fast_hot_low | -15 to 15 mV | not a corner of the row | not a corner of the row | -3.759 | not a corner of the row | not a corner of the row | schematic |
+| local_loops_fast_hot_low | at least 45 deg | not a corner of the row | not a corner of the row | 53.09 | not a corner of the row | not a corner of the row | schematic |
+| offset_gap | at most 15 uV | not a corner of the row | not a corner of the row | 3.57 | not a corner of the row | not a corner of the row | schematic |
+| ripple_gap | at most 10 uV | not a corner of the row | not a corner of the row | 5.146 | not a corner of the row | not a corner of the row | schematic |
+| integrator_gain | at least 72 dB | 85.53 | 82.27 | 83.76 | 76.36 | 84.37 | schematic |
+| integrator_gain_fast_hot_low | at least 72 dB | not a corner of the row | not a corner of the row | 73.82 | not a corner of the row | not a corner of the row | schematic |
+| bias_ok_release | at least 90 % | 97.98 | 95.23 | 98.41 | 98.57 | 97.42 | schematic |
+| dac_logic | at most 0 legs | 0 | 0 | 0 | 0 | 0 | schematic |
 
 The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, −40 C, high R and C) and fast_hot (ff, 2.0 V, 125 C, low R and C), with two crossings of the ranges kept as corners of our own: ss_hot_low (ss, 1.6 V, 125 C, low R and C) and ff_cold_high (ff, 2.0 V, −40 C, high R and C). The rows named fast_hot_low run at fast_hot with the supply at 1.6 V, and the gap rows with the chopping phases 200 ns apart instead of 50 ns. The noise figure is an estimate: 1.2 times the thermal floor at 1 kHz of .noise with the choppers held, taken from the devices' thermal terms, because ngspice has no periodic noise analysis and its devices are silent in transients. The model and logic rows have no bench yet.
 
-Three rows of that run have since been mended, each in commits after it, and are not in the table above yet. The ripple at fast_hot with a 1.6 V supply (12.1 uV on one of six seeds) came from the ripple loop's integrator, whose gain had fallen to 43 dB there, and reads 0.13 and 0.94 uV on the first two seeds since. bias_ok released the ripple loop's hold long before the bias had settled on a slow supply ramp, and now releases with the bias at 95.2 to 101.3% on both ramps at every corner. The CMFB loop's 35 degrees at fast_hot with a 1.6 V supply was the solver's error in one held phase, and reads 55.6 degrees in both. The Recorded runs document under `doc/` gives these runs. The noise (42.2 nV/rtHz at slow_cold, 125 C, against 45) and the start-up time (93.1 us at slow_cold on the 1 us ramp, against 100 us) are met with thin margins.
+Every binding row that has a transistor bench is met at every corner over the six seeds, with the extracted transconductor. The thinnest margins are the noise at slow_cold, 125 C (41.4 nV/rtHz against 45), the start-up at slow_cold on the 1 us ramp (87.1 us against 100), the settling at slow_cold (0.74 ms against 1) and the local loops at ss_hot_low (52.6 degrees against 45). The long mismatch sweep, 30 seeds at tt and 10 at each of slow_cold and fast_hot, met every row it judges at every seed, with at most 2.32 uV of offset and 4.52 uV of ripple; it and the other runs outside CI are in the Recorded runs document under `doc/`.
 
-The transconductor alone passes its own sign-off, `signoff run signoff/transconductor.toml`: DRC clean in KLayout's and Magic's rules, LVS matched, and the noise row on the extracted netlist at 30.0 (tt), 33.3 (slow_cold) and 26.8 nV/rtHz (fast_hot) at 125 C, against 45.
+The transconductor alone passes its own sign-off, `signoff run signoff/transconductor.toml`: DRC clean in KLayout's and Magic's rules, LVS matched, and the noise row on the extracted netlist at 29.6 (tt), 32.5 (slow_cold) and 26.6 nV/rtHz (fast_hot) at 125 C, against 45 (the clean-clone CI run of c19490d).
 
 ![Full-scale 1 kHz signal at tt](doc/plots/function_tt.png)
-![Offset and ripple settling after power-up at fast_hot, sample 4](doc/plots/settling_fast_hot_sample_4.png)
+![Offset and ripple settling after power-up at fast_hot, sample 6](doc/plots/settling_fast_hot_sample_6.png)
 
-The two plots come from the same run, through `make plots` (`measure/plots.py`), with the extracted transconductor although their titles say schematic. The first is the function bench at tt: the output against 100 times the bridge signal, with 0.28% of RMS error after the best-fit delay of 5.1 us. The second is the chop bench's sample with the largest ripple at fast_hot, sample 4: offset and ripple referred to the input, averaged over each chopping period, settle within 0.5 ms of power-up to 0.08 and 3.1 uV.
+The two plots come from the same run, through `make plots` (`measure/plots.py`), with the extracted transconductor although their titles say schematic. The first is the function bench at tt: the output against 100 times the bridge signal, with 0.28% of RMS error after the best-fit delay of 5.1 us. The second is the chop bench's sample with the largest ripple at fast_hot, sample 6: offset and ripple referred to the input, averaged over each chopping period, after power-up. The offset settles to 1.07 uV within 0.2 ms. The ripple dips to about 0.5 uV near 0.38 ms, as the ripple loop's correction passes the value that nulls it, and then rises to its final 4.2 uV; the chop bench reads 0.52 ms of settling for this sample.
 
 Runs that are too long or too special for CI, such as the design review's cases, the crossings and the gap charge, are kept in the Recorded runs document under `doc/`.
 

@@ -200,6 +200,8 @@ The DAC logic bench (`signoff sim signoff/novrip.toml dac_logic --corner C --sam
 
 ## CI time
 
+`.ci/run` on a clean clone of commit c19490d (an empty HOME, CI=true, no standard input, a read-only copy of the shared folder beside it) passed in 25 min 33 s of wall time and 183 min of CPU on this machine's 8 cores: 142 measurement tests, `signoff run signoff/novrip.toml` (SIGNOFF OPEN, with every failure in the pending list) and `signoff run signoff/transconductor.toml` (SIGNOFF PASS). A chop run at tt took 6.3 min on commit 4b25baa, against 13.9 min before the DAC's logic was changed (see Simulation cost of the DAC logic). On a 2-core machine it would take about 95 minutes, an estimate from the CPU time that was not run. The same run on commit 86a3af3, the commit before, took 26 min 53 s and gave the same novrip figures, but exited 2: the transconductor's noise bench read 2.99·10¹¹ nV/rtHz at slow_cold, its operating point at a rail (see Design failures, "Noise bench of the transconductor at a rail").
+
 `.ci/run` on a clean clone of commit 814a26f (an empty HOME, CI=true, no standard input, a read-only copy of the shared folder beside it) passed in 47 min 45 s of wall time and 326 min of CPU on this machine's 8 cores: 116 measurement tests, `signoff run signoff/novrip.toml` (SIGNOFF OPEN, with every failure in the pending list) and `signoff run signoff/transconductor.toml` (SIGNOFF PASS). That is past the 30 minutes that CI aims at and past the plan's 200 CPU minutes. The five corners of the function, start-up and PSRR rows, the 36 chop runs (18 of them for rows of our own) and six function runs at ss_hot_low make most of it. On a 2-core machine it would take about 165 min, over the 120 minutes that a CI run may take, an estimate from the CPU time that was not run.
 
 A clean-clone run of `.ci/run` on commit d0d6a5b, started the same way, had not finished after two hours on this machine, where each chop run took about 20 CPU minutes against 6 to 9 before. The rows it had finished were all met: over six seeds, offset at most 1.82 uV, ripple at most 3.84 uV and settling at most 0.74 ms at tt, slow_cold and fast_hot; ripple at fast_hot with 1.6 V at most 3.69 uV; function at most 0.67% at the five corners; local loops at least 54.5 deg; start-up at most 93.1 us with bias_ok releasing at 95.2 to 101.3%; noise at most 41.4 nV/rtHz. Its verdict was not reached, so no CI time is recorded for it.
