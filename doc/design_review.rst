@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. Each finding below is a case worked through the plan by hand that the plan, as first written, would have failed. The plan now carries every fix. The last column names the row or the run in the project's Recorded runs that shows the fix in simulation. Where that row or run has not passed yet, the entry says so. Row figures are the worst over corners and seeds of the whole signoff run of commit 814a26f, with the extracted transconductor and every other block schematic.
+The plan was reviewed before any circuit was drawn. Each finding below is a case worked through the plan by hand that the plan, as first written, would have failed. The plan now carries every fix. The last column names the row or the run in the project's Recorded runs that shows the fix in simulation. Where that row or run has not passed yet, the entry says so. Row figures are the worst over corners and seeds of the whole signoff run of commit c19490d (the clean-clone CI run), with the extracted transconductor and every other block schematic.
 
 .. list-table::
    :header-rows: 1
@@ -16,17 +16,17 @@ The plan was reviewed before any circuit was drawn. Each finding below is a case
      - CH4 flips the integrator's offset across Cs at every edge, so the loop settles with an output triangle of peak Vos_int. A small nfet_01v8 pair (σ 1.5 mV) gives 12 uV of input ripple at 1σ against the 10 uV row.
      - blocking
      - The integrator's input pair is sized for σ(Vos_int) ≤ 0.15 mV and the ripple budget carries 0.81·Vos_int/100.
-     - ripple row at every corner over 6 seeds (worst 3.25 uV); recorded run on the first circuit with the pair 2 mV off gave 23.5 uV, which is 1/k above the review's estimate
+     - ripple row at every corner over 6 seeds (worst 4.20 uV); recorded run on the first circuit with the pair 2 mV off gave 23.5 uV, which is 1/k above the review's estimate
    * - DR2
      - Outputs start at 0 V, Gm2 is off, the folding sources overfill the sinks, O goes high and holds the outputs at ground. A 1 ms supply ramp walks into it.
      - serious
      - The CMFB drives the folding sources over a range from zero to well above the pairs' current.
-     - startup row, 1 us and 1 ms ramps, every corner (worst 93.1 us at slow_cold on the 1 us ramp, no latch)
+     - startup row, 1 us and 1 ms ramps, every corner (worst 87.1 us at slow_cold on the 1 us ramp, no latch)
    * - DR3
      - The closed main loop shrinks the swing that Cs sees by k ≈ 0.7 to 0.8, so τ was 76 to 99 us and settling reached 0.95 ms at slow_cold.
      - serious
      - τ = Cint·Cm/(k·Cs·gm5) ≤ 40 us at tt and ≤ 50 us at slow_cold, and hold switches keep Gm5 at zero until bias_ok.
-     - settling row (worst 0.94 ms at slow_cold); recorded run on the first circuit from the rail settled in 0.58 ms at worst
+     - settling row (worst 0.74 ms at slow_cold); recorded run on the first circuit from the rail settled in 0.58 ms at worst
    * - DR4
      - The 2 degree lag of the 1 kHz output counted as 3.5% error, and 5.6% at slow_cold with the gain at its edge.
      - serious
@@ -91,7 +91,7 @@ Simulation of the first circuit showed that CH3 at the folding nodes leaves the 
      - With CH3 at F, the cascode sources swap between fp and fn at every edge, so a cascode's threshold mismatch puts a 50 kHz voltage on F. The pairs' drain conductance turns it into a current that CH3 demodulates to DC. Three seeds gave −440, −252 and +20 uV with the ripple loop off.
      - blocking
      - The chopper sits at the branches' drains (op, on). Folding source, cascodes and sink of each branch are chopped together, so CH3L is dropped.
-     - offset row at every corner over 6 seeds (worst 1.36 uV); the reviewer found 5 mV on a cascode gate moves the offset by −0.025 uV
+     - offset row at every corner over 6 seeds (worst 2.32 uV); the reviewer found 5 mV on a cascode gate moves the offset by −0.025 uV
    * - DR14
      - At ff, 125 C the PMOS cascode can fall into triode under a low F. On the earlier netlist the reviewer measured a held loop gain of 9 and a gain of 95 at 2.0 V and 1.6 V, and estimated σ ≈ 33 uV of offset from the output stage's own offset divided by the first stage's gain.
      - blocking
@@ -106,7 +106,7 @@ Simulation of the first circuit showed that CH3 at the folding nodes leaves the 
      - The reviewer's copy of the common-mode loop bench no longer matched the ripple loop's ports, and with that part removed it read a non-monotonic loop gain at slow_cold and fast_hot. While integrating we also found that breaking the loop at the CMFB input alone leaves the second path, through Gm2's tail, closed inside the measurement, so the loop looked like positive feedback at DC.
      - serious
      - The loops bench now opens the loop at every gate that the feedback network drives, and the integrator's loops with Tian's injection at the break.
-     - local_loops row (worst 54.3 deg)
+     - local_loops row (worst 52.6 deg)
    * - DR17
      - The branch drains, swapped between op and on, act as a switched capacitor of about 80 fF, worth about 0.2 uV of offset with 5 mV between op and on.
      - minor
