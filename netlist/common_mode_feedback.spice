@@ -30,7 +30,7 @@ xtail_reference source_reference nbias vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 n
 xslow_sense slow_mirror cm slow_tail vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ weak inversion at 50 nA; this pair and its mirror set the common mode's mismatch, so both are large (1.2 mV sigma at cm against 3.3 mV at 2/8 and 1/8)
 xslow_reference slow reference slow_tail vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xslow_tail slow_tail nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 0.1 uA, sets the slew with the capacitor
-xslow_mirror_diode slow_mirror slow_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ its 2.2 pF with the other half puts a pole near 50 kHz, far below the main path's crossover, where the slow path is small
+xslow_mirror_diode slow_mirror slow_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ its gate area adds a pole to the slow path, below the common-mode loop's crossover; that loop lost about 2.5 degrees of margin (loops bench)
 xslow_mirror slow slow_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xslow_integrate slow vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, zero about a decade below the crossover
 xslow_sink ctl slow slow_source vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1 uA

@@ -68,7 +68,7 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 
 **Ripple at ff, 125 C, 1.6 V.** The residual ripple scales with the voltage that the integrator must hold to drive Gm5, and at low supply it reached 11.4 uV on one seed. Gm5's degeneration was halved (gm5 from about 3.3 to 6 uS) and its tails made a copy of the bias diode, which took that seed to 5.9 uV.
 
-**Output common mode 12.5 mV off at one mismatch seed.** The first long mismatch sweep (30 seeds at tt, 10 at slow_cold and fast_hot) met every row it judges, but the chop records' output common mode spread with a sigma of 4.2 mV at tt and reached 12.5 mV at tt sample 29, against the ±15 mV of our own row; seeds beyond the sweep would have missed it. With the integrating path in place, cm sits at the half-supply reference plus that path's own offset, and the feedback network multiplies the error at cm by 1 + R2/Rdac = 1.56 at the outputs. Operating points of the same seeds with the choppers held (scratch decks, 13 seeds) put 3.3 mV (sigma at tt) on the integrating path's pair (nfet 2/8) and mirror (lvt pfet 1/8), and 1.1 mV on the divider of w = 0.35 um poly. The pair and mirror are now 8/16 and the divider w = 0.7 um at twice the length: 1.2 mV of sigma at cm in the same operating points, and a mean of about −1.3 mV at tt and −3 mV at fast_hot. The larger mirror adds a pole near 50 kHz in the integrating path, a decade below the common-mode loop's crossover; the loop's phase margin fell by about 2.5 degrees (58.3 to 55.9 at tt, 56.1 to 53.4 at fast_hot, loops bench at nominal draw on commits 25c6158 and 6e567d8). Start-up at slow_cold on the 1 us ramp reads 87.1 us on 6e567d8 (93.1 us in the CI run of 814a26f; the commits between were not run there).
+**Output common mode 12.5 mV off at one mismatch seed.** The first long mismatch sweep (30 seeds at tt, 10 at slow_cold and fast_hot) met every row it judges, but the chop records' output common mode spread with a sigma of 4.2 mV at tt and reached 12.5 mV at tt sample 29, against the ±15 mV of our own row; seeds beyond the sweep would have missed it. With the integrating path in place, cm sits at the half-supply reference plus that path's own offset, and the feedback network multiplies the error at cm by 1 + R2/Rdac = 1.56 at the outputs. Operating points of the same seeds with the choppers held (scratch decks, 13 seeds) put 3.3 mV (sigma at tt) on the integrating path's pair (nfet 2/8) and mirror (lvt pfet 1/8), and 1.1 mV on the divider of w = 0.35 um poly. The pair and mirror are now 8/16 and the divider w = 0.7 um at twice the length: 1.2 mV of sigma at cm in the same operating points, and a mean of about −1.3 mV at tt and −3 mV at fast_hot. The larger mirror's gate capacitance adds a pole to the integrating path (by a hand estimate between 50 and 150 kHz, not measured), below the common-mode loop's crossover of 280 to 440 kHz; the loop's phase margin fell by about 2.5 degrees (58.3 to 55.9 at tt, 56.1 to 53.4 at fast_hot, loops bench at nominal draw on commits 25c6158 and 6e567d8). Start-up at slow_cold on the 1 us ramp reads 87.1 us on 6e567d8 (93.1 us in the CI run of 814a26f; the commits between were not run there).
 
 **Integrator gain of 43 dB at ff, 125 C, 1.6 V.** With the extracted transconductor the same corner still read 12.06 uV on sample 1. The integrating amplifier alone (the integrator bench, biased from the bias block) had 79 to 85 dB of DC gain at tt, slow_cold, fast_hot and ff_cold_high, but 54.7 dB at ss_hot_low and 43.0 dB at fast_hot with 1.6 V, because its PMOS cascodes sat in triode (0.09 V across them). Their gate sat a fixed 1.1 V below vdd, the load stacks (five fingers of 20/20 at about 6.5 uA per square at ff, 125 C) needed more than 0.3 V, and the output common mode sat 1.0 V up. The loads and their reference now run at a quarter of that density (fingers of 40/10, the other pload mirrors rescaled to their old currents), the cascode gate diode is wider so the loads get about 0.3 V, and a shorter level-shift resistor puts the output common mode at 0.80 to 0.93 V. The gain now reads 75.9 dB at fast_hot with 1.6 V and 78.5 dB at ss_hot_low, and sample 1 reads 0.13 uV of ripple. The integrator's gain is a row of our own at five corners and at that crossing.
 
