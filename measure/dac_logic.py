@@ -5,6 +5,7 @@ magnitude code * 2^(3 - gain), leg K weighing 2^(9 - K); the fbn ladder's legs a
 complement of the fbp ladder's; dac_en low leaves the magnitude at zero.
 """
 
+import math
 import os
 
 from measure.deck import print_figure, run_dir, run_main
@@ -40,7 +41,7 @@ def read_record(path):
         supply = float(lines[0][1])
     except ValueError as error:
         raise MeasureError(f"{path}: supply {lines[0][1]!r} is not a number") from error
-    if supply <= 0:
+    if not math.isfinite(supply) or supply <= 0:
         raise MeasureError(f"{path}: supply {supply} is not positive")
     record = {}
     for fields in lines[1:]:
@@ -51,6 +52,9 @@ def read_record(path):
             levels = [float(value) for value in fields[1:]]
         except ValueError as error:
             raise MeasureError(f"{path}: unparsed line: {' '.join(fields)[:80]}") from error
+        # a NaN would pass judge's comparisons unseen
+        if not all(math.isfinite(volts) for volts in levels):
+            raise MeasureError(f"{path}: word {word} has a level that is not a finite number")
         if word in record or not 0 <= word < WORDS:
             raise MeasureError(f"{path}: word {word} repeated or out of range")
         record[word] = levels

@@ -111,6 +111,14 @@ def test_garbled_line_fails(tmp_path):
         read_record(tmp_path / "r.txt")
 
 
+def test_nan_level_fails(tmp_path):
+    record = ideal()
+    record[5] = [float("nan")] + record[5][1:]
+    write(tmp_path / "r.txt", record)
+    with pytest.raises(MeasureError):
+        read_record(tmp_path / "r.txt")
+
+
 def test_missing_supply_fails(tmp_path):
     write(tmp_path / "r.txt", ideal(), supply="")
     with pytest.raises(MeasureError):
