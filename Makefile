@@ -98,7 +98,7 @@ sweep: setup
 # datasheet plots from the last whole signoff run; the chop sample is the one with the largest ripple
 plots: setup
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check matplotlib
-	$(PYTHON) -m measure.plots build/signoff/novrip/spec fast_hot_sample_6 doc/plots
+	$(PYTHON) -m measure.plots build/signoff/novrip/spec doc/plots
 
 # input transconductor: GDS from the kit's device generators into build/layout, and its picture
 .PHONY: layout layout-plot

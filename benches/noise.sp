@@ -27,5 +27,10 @@ set wr_vecnames
 noise v(outp,outn) vsigp lin 1 1k 1k 1
 setplot noise1
 wrdata noise_devices.txt all
+
+* spectrum for the datasheet, every device's terms at each point
+noise v(outp,outn) vsigp dec 10 10 1meg 1
+setplot noise2
+wrdata noise_spectrum.txt all
 .endc
 .end

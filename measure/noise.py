@@ -54,6 +54,22 @@ def thermal_floor(devices):
     return math.sqrt(white)
 
 
+def input_noise(path):
+    """Frequency, total and thermal input noise density (V/rtHz) from a .noise sweep with every device's terms."""
+    table = read_table(path)
+    names = [name for name in table if name != "scale"]
+    for needed in ("onoise_spectrum", "inoise_spectrum"):
+        if needed not in names:
+            raise MeasureError(f"{path}: no column {needed}")
+    total, thermal = [], []
+    for index in range(len(table["scale"])):
+        devices = {name: table[name][index] for name in names}
+        gain = devices["onoise_spectrum"] / devices["inoise_spectrum"]
+        total.append(devices["inoise_spectrum"])
+        thermal.append(thermal_floor(devices) / gain)
+    return table["scale"], total, thermal
+
+
 def switch_density(devices, pattern):
     """Output noise density of the MOSFETs whose names match pattern, thermal part only."""
     matcher = re.compile(pattern)

@@ -1,4 +1,4 @@
-"""Datasheet plots from a whole signoff run: function at tt and the chop bench's worst ripple sample."""
+"""Datasheet plots from a whole signoff run."""
 
 import os
 import sys
@@ -11,7 +11,10 @@ import numpy as np  # noqa: E402
 
 from measure.chop import PERIOD, chop_figures, read_run  # noqa: E402
 from measure.deck import run_main  # noqa: E402
+from measure.noise import FOLDING, input_noise  # noqa: E402
+from measure.results import worst_ripple_sample  # noqa: E402
 from measure.waveform import MeasureError, period_series, read_table  # noqa: E402
+
 
 
 def plot_function(spec_dir, path):
@@ -22,7 +25,7 @@ def plot_function(spec_dir, path):
     axis.plot(time * 1e3, 100 * table["vsig"], lw=0.8, ls="--", label="100 × bridge signal")
     axis.set_xlabel("time (ms)")
     axis.set_ylabel("V")
-    axis.set_title("Full-scale 1 kHz signal at tt (schematic)")
+    axis.set_title("Full-scale 1 kHz signal at tt (schematic, extracted Gm1 and Gm2)")
     axis.legend(loc="lower left", fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=80)
@@ -40,19 +43,55 @@ def plot_settling(spec_dir, sample, path):
     axis.axhline(10, color="grey", lw=0.6, ls="--", label="ripple limit")
     axis.set_xlabel("time after power-up (ms)")
     axis.set_ylabel("input-referred (uV)")
-    axis.set_title(f"Ripple loop settling, {sample.replace('_', ' ')} (schematic)")
+    axis.set_title(f"Ripple loop settling, {sample.replace('_', ' ')} (schematic, extracted Gm1 and Gm2)")
     axis.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=80)
 
 
+def plot_noise(spec_dir, path):
+    frequency, total, thermal = input_noise(os.path.join(spec_dir, "noise", "tt_temp_125", "noise_spectrum.txt"))
+    figure, axis = plt.subplots(figsize=(6, 3))
+    axis.loglog(frequency, total * 1e9, label="choppers held, flicker included")
+    axis.loglog(frequency, thermal * 1e9, label="thermal part")
+    axis.loglog(frequency, FOLDING * thermal * 1e9, ls="--", label=f"estimate, {FOLDING} × thermal")
+    axis.axhline(45, color="grey", lw=0.6, ls=":", label="limit at 1 kHz")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input noise (nV/rtHz)")
+    axis.set_title("Input noise at tt, 125 C, .noise with extracted Gm1 and Gm2 (estimate)")
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+
+
+def plot_loop_gain(spec_dir, path):
+    figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    for held in ("phase1", "phase2"):
+        table = read_table(os.path.join(spec_dir, "stab", "tt", f"{held}.txt"), ["re", "im"])
+        loop = table["re"] + 1j * table["im"]
+        label = f"choppers held in {held.replace('phase', 'phase ')}"
+        magnitude.semilogx(table["scale"], 20 * np.log10(np.abs(loop)), label=label)
+        phase.semilogx(table["scale"], np.degrees(np.unwrap(np.angle(loop))), label=label)
+    magnitude.axhline(0, color="grey", lw=0.6)
+    magnitude.set_ylabel("loop gain (dB)")
+    magnitude.set_title("Main loop gain at tt, ripple loop held (schematic, extracted Gm1 and Gm2)")
+    magnitude.legend(fontsize=8)
+    phase.set_ylabel("phase (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+
+
 def main(argv):
-    if len(argv) != 3:
-        raise MeasureError("usage: python3 -m measure.plots SPEC_DIR CHOP_SAMPLE OUT_DIR")
-    spec_dir, sample, out_dir = argv
+    if len(argv) != 2:
+        raise MeasureError("usage: python3 -m measure.plots SPEC_DIR OUT_DIR")
+    spec_dir, out_dir = argv
+    sample = worst_ripple_sample(os.path.join(spec_dir, "values.csv"))
     os.makedirs(out_dir, exist_ok=True)
     plot_function(spec_dir, os.path.join(out_dir, "function_tt.png"))
     plot_settling(spec_dir, sample, os.path.join(out_dir, f"settling_{sample}.png"))
+    plot_noise(spec_dir, os.path.join(out_dir, "noise_tt.png"))
+    plot_loop_gain(spec_dir, os.path.join(out_dir, "loop_gain_tt.png"))
 
 
 if __name__ == "__main__":

@@ -86,6 +86,29 @@ def read_values(path):
     return values
 
 
+def worst_ripple_sample(values_path):
+    """The chop run folder (such as fast_hot_sample_6) with the largest ripple of the ripple row."""
+    try:
+        with open(values_path, newline="") as handle:
+            records = [record for record in csv.DictReader(handle) if record.get("row") == "ripple"]
+    except OSError as error:
+        raise MeasureError(f"cannot read {values_path}: {error}") from error
+    if not records:
+        raise MeasureError(f"{values_path}: no values of the ripple row")
+    worst, folder = None, None
+    for record in records:
+        try:
+            value = float(record["value"])
+        except (TypeError, ValueError) as error:
+            raise MeasureError(f"{values_path}: ripple value {record.get('value')!r} is not a number") from error
+        where = (record.get("where") or "").split()
+        if len(where) != 3 or where[1] != "sample":
+            raise MeasureError(f"{values_path}: ripple at {record.get('where')!r} names no sample")
+        if worst is None or value > worst:
+            worst, folder = value, "_".join(where)
+    return folder
+
+
 def limit_text(spec):
     unit = spec.get("unit", "")
     if "min" in spec and "max" in spec:

@@ -181,3 +181,31 @@ def test_main_refuses_a_run_without_its_netlist(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError):
         noise.main(["--cell", "transconductor", "--gates", "c1,c2", "--instances", "[.]xgm[12][.]"])
+
+
+def write_sweep(path, rows):
+    names = list(rows[0][1])
+    lines = [" ".join(["frequency"] + names)]
+    lines += [" ".join([f"{frequency:.6e}"] + [f"{devices[name]:.9e}" for name in names]) for frequency, devices in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_input_noise_refers_each_point_by_its_own_gain(tmp_path):
+    path = tmp_path / "noise_spectrum.txt"
+    write_sweep(path, [(10.0, device_list(gain=100.0)), (1e5, device_list(gain=50.0))])
+    frequency, total, thermal = noise.input_noise(str(path))
+    assert list(frequency) == pytest.approx([10.0, 1e5])
+    floor = math.sqrt(3e-9**2 + 4e-9**2 + 12e-9**2)
+    assert thermal == pytest.approx([floor, floor], rel=1e-6)
+    assert total[0] == pytest.approx(math.sqrt(floor**2 + (30e-9) ** 2 + (1e-9) ** 2), rel=1e-6)
+
+
+def test_input_noise_refuses_a_sweep_without_the_input_spectrum(tmp_path):
+    path = tmp_path / "noise_spectrum.txt"
+    devices = device_list()
+    del devices["inoise_spectrum"]
+    write_sweep(path, [(10.0, devices), (100.0, devices)])
+    with pytest.raises(MeasureError):
+        noise.input_noise(str(path))
+    with pytest.raises(MeasureError):
+        noise.input_noise(str(tmp_path / "missing.txt"))

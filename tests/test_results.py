@@ -1,6 +1,6 @@
 import pytest
 
-from measure.results import margin, read_limits, read_values, table, worst_by_corner
+from measure.results import margin, read_limits, read_values, table, worst_by_corner, worst_ripple_sample
 from measure.waveform import MeasureError
 
 GAIN = {"name": "gain", "min": 39.7, "max": 40.3, "unit": "dB"}
@@ -96,3 +96,31 @@ def test_limits_follow_the_include(tmp_path, monkeypatch):
         read_limits("twice.toml")
     with pytest.raises(MeasureError):
         read_limits("none.toml")
+
+
+def write_ripple(path, values):
+    lines = ["row,where,value,unit,netlist"] + [f"ripple,{where},{value},uV,schematic" for where, value in values]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_worst_ripple_sample_is_the_largest_in_either_order(tmp_path):
+    path = tmp_path / "values.csv"
+    write_ripple(path, [("tt sample 2", 3.1), ("fast_hot sample 6", 4.2)])
+    assert worst_ripple_sample(str(path)) == "fast_hot_sample_6"
+    write_ripple(path, [("fast_hot sample 6", 4.2), ("tt sample 2", 3.1)])
+    assert worst_ripple_sample(str(path)) == "fast_hot_sample_6"
+
+
+def test_worst_ripple_sample_refuses_no_sample_or_no_number(tmp_path):
+    path = tmp_path / "values.csv"
+    write_ripple(path, [("tt", 3.1)])
+    with pytest.raises(MeasureError):
+        worst_ripple_sample(str(path))
+    write_ripple(path, [("tt sample 1", "x")])
+    with pytest.raises(MeasureError):
+        worst_ripple_sample(str(path))
+    path.write_text("row,where,value,unit,netlist\ngain,tt sample 1,40,dB,schematic\n")
+    with pytest.raises(MeasureError):
+        worst_ripple_sample(str(path))
+    with pytest.raises(MeasureError):
+        worst_ripple_sample(str(tmp_path / "missing.csv"))
