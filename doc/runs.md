@@ -97,12 +97,27 @@ The first circuit's column comes from the same deck run on a copy of the tree at
 
 `make crossings` runs each block's shortest benches (stab, loops, noise, supply) once at the four crossings, with the extracted transconductor and every other block schematic: slow and cold at 2.0 V (slow_cold_2v0), fast and hot at 1.6 V (fast_hot_1v6), and passives against transistors (ss_hot_low: ss, 125 C, 1.6 V, low R and C; ff_cold_high: ff, −40 C, 2.0 V, high R and C). The block benches of the first circuit were removed, so these whole-circuit benches are the shortest that hold each block with its neighbours.
 
+The table is from the run of the four short benches on the netlist of commit 47aa7f1 (`signoff sim -j 2 runs/recorded.toml stab loops noise supply --corner ss_hot_low,ff_cold_high,slow_cold_2v0,fast_hot_1v6 --samples 0`, 2 min of wall time). The loops bench breaks the CMFB loop through buffered holds, as described below.
+
 | bench | slow_cold_2v0 | fast_hot_1v6 | ss_hot_low | ff_cold_high |
 |---|---|---|---|---|
-| main loop phase margin, both phases | 89.7 deg | 89.7 deg | 89.8 deg | 89.7 deg |
-| local loops, worst | 53.4 deg | 35.0 deg (CMFB, phase 2, a solver error, see below) | 55.5 deg | 55.7 deg |
-| noise estimate at 125 C | 40.4 nV/rtHz | 35.7 nV/rtHz | 36.1 nV/rtHz | 40.2 nV/rtHz |
-| supply current | 143.8 uA | 246.9 uA | 253.6 uA | 142.4 uA |
+| main loop phase margin, both phases | 89.7 deg | 89.7 deg | 90.0 deg | 89.7 deg |
+| main loop unity-gain frequency | 22.9 kHz | 39.7 kHz | 41.0 kHz | 22.6 kHz |
+| local loops, worst | 53.6 deg (integrator CM) | 53.1 deg (CMFB) | 52.6 deg (CMFB) | 55.8 deg (integrator CM) |
+| noise estimate at 125 C | 40.3 nV/rtHz | 35.0 nV/rtHz | 35.1 nV/rtHz | 40.4 nV/rtHz |
+| supply current | 137.6 uA | 272.1 uA | 287.7 uA | 133.7 uA |
+
+The supply current is held to the specification's 300 uA at tt only, where it reads 189 uA. Hot and slow at 1.6 V it comes within 4% of that figure. The first run of the crossings, on commit 814a26f before the cascoded bias core, read 253.6 uA at ss_hot_low and 246.9 uA at fast_hot_1v6. A scratch copy of the supply bench with a 0 V source in each block's supply (not committed) shows where the current goes. Every block rises by the same factor of about 1.5, which is the constant-gm bias at work: its current goes as 1/(μ·R²), mobility falls by about a third from 27 to 125 C, and the low-R corner shortens R.
+
+| block | tt | ss_hot_low |
+|---|---|---|
+| bias | 37.2 uA | 55.0 uA |
+| folded cascode | 52.9 uA | 81.2 uA |
+| output stage | 81.4 uA | 128.4 uA |
+| CMFB | 9.3 uA | 13.1 uA |
+| ripple loop | 3.4 uA | 4.9 uA |
+| offset DAC | 5.2 uA | 5.1 uA |
+| clock driver | 0.02 uA | 0.02 uA |
 
 The CMFB loop at fast_hot_1v6 read 49.2 deg in phase 1 and 35.0 deg in phase 2, with the same operating point in both phases, and at tt 58.4 deg against 141 deg. That was the solver, not the circuit: the 1e9 H break with the CMFB's loop gain of about 5·10⁶ left the AC matrix so ill-conditioned that the default solver garbled one phase with the extracted transconductor (see Design failures). With the loop broken through buffered holds, `signoff sim signoff/novrip.toml loops --corner tt,slow_cold,fast_hot,ss_hot_low,ff_cold_high --samples 0` and the same at fast_hot with `--at vdd=1.6` (extracted transconductor, the integrator of the next section) read both phases alike everywhere:
 
