@@ -161,6 +161,8 @@ On the 1 ms ramp the release times put the leg's threshold at 1.07 to 1.39 V of 
 
 `make psrr_floor` runs the PSRR bench at tt at reltol 1e-4 and 1e-5. During the repairs (an intermediate netlist, schematic transconductor) the offset shift was 7.26224 nV against 7.26218 nV, a difference of 0.05 pV, so the shift is not the solver's noise. The bench prints its own floor beside the figure, the larger of that solver error and the drift between two quiet windows.
 
+Repeated on the netlist of commit 47aa7f1 with the extracted transconductor (`make psrr_floor CORNER=tt`, 6.4 min): the offset shift for the 100 mV supply step is 5.80 nV at reltol 1e-4 and 5.70 nV at 1e-5, a difference of 0.10 nV. The PSRR reads 144.7 dB and 144.9 dB.
+
 ## Offset drift (DR31)
 
 `make drift` runs one 10.4 ms chop record at fast_hot (`benches/drift.sp`, nominal draw, extracted transconductor, commit 814a26f) and reads the offset in each millisecond after power-up:
@@ -220,3 +222,64 @@ The DAC logic bench (`signoff sim signoff/novrip.toml dac_logic --corner C --sam
 `.ci/run` on a clean clone of commit 814a26f (an empty HOME, CI=true, no standard input, a read-only copy of the shared folder beside it) passed in 47 min 45 s of wall time and 326 min of CPU on this machine's 8 cores: 116 measurement tests, `signoff run signoff/novrip.toml` (SIGNOFF OPEN, with every failure in the pending list) and `signoff run signoff/transconductor.toml` (SIGNOFF PASS). That is past the 30 minutes that CI aims at and past the plan's 200 CPU minutes. The five corners of the function, start-up and PSRR rows, the 36 chop runs (18 of them for rows of our own) and six function runs at ss_hot_low make most of it. On a 2-core machine it would take about 165 min, over the 120 minutes that a CI run may take, an estimate from the CPU time that was not run.
 
 A clean-clone run of `.ci/run` on commit d0d6a5b, started the same way, had not finished after two hours on this machine, where each chop run took about 20 CPU minutes against 6 to 9 before. The rows it had finished were all met: over six seeds, offset at most 1.82 uV, ripple at most 3.84 uV and settling at most 0.74 ms at tt, slow_cold and fast_hot; ripple at fast_hot with 1.6 V at most 3.69 uV; function at most 0.67% at the five corners; local loops at least 54.5 deg; start-up at most 93.1 us with bias_ok releasing at 95.2 to 101.3%; noise at most 41.4 nV/rtHz. Its verdict was not reached, so no CI time is recorded for it.
+
+## Python model against the transistors (DR5)
+
+The model bench (`python3 -m model.bench`, bench model of `signoff/novrip.toml`) simulates the whole circuit with the choppers held in each phase and rrl_en low, and reads the model's parameters from it at the run's own corner and seed. The offset current of each phase is gm2 times the held feedback voltage, gm1 and gm2 come from the open-loop gain and the loop gain at 1 kHz over the Miller capacitance, and the capacitors are simulated alone with the sizes that the run's netlist gives them. The integrator's offset, its gain and Gm5 come from the same whole-circuit deck with the hold released and a 1 kOhm servo around the integrator. The bench then runs the chop deck cut to 0.3 ms with rrl_en low, where the ripple is hundreds of microvolts, and measures it as the chop bench does. Both decks draw the same mismatch as the chop bench at the same seed: over ten seeds at tt the model's gain matched the chop sweep's to within 0.006 dB.
+
+`signoff sim signoff/novrip.toml model --corner C --samples 3 -j 2` on the working tree of 2026-12-22 (schematic, with the extracted transconductor), all figures from the model except the transistors' ripple and gain:
+
+| Corner, sample | gm1 (uS) | gm2 (uS) | Cm (pF) | Ios (nA) | Vos_int (uV) | x | k | Model gain (dB) | Transistor gain (dB) | Model held ripple (uV) | Transistor held ripple (uV) | Error (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt 1 | 177.4 | 176.6 | 9.842 | 66.8 | 117 | 0.898 | 0.797 | 40.01 | 40.005 | 238.3 | 241.2 | 1.21 |
+| tt 2 | 189.7 | 189.8 | 9.842 | 12.7 | −139 | 0.964 | 0.774 | 39.99 | 39.981 | 44.48 | 44.96 | 1.07 |
+| tt 3 | 208.6 | 210.8 | 9.842 | −165 | −35 | 1.072 | 0.737 | 39.89 | 39.883 | 568.8 | 574.8 | 1.04 |
+| slow_cold 1 | 135.7 | 135.0 | 11.00 | 62.5 | 132 | 0.614 | 0.891 | 40.02 | 39.975 | 214.1 | 210.5 | 1.74 |
+| slow_cold 2 | 150.1 | 150.2 | 11.00 | 7.7 | −136 | 0.682 | 0.869 | 39.98 | 39.954 | 26.01 | 24.41 | 6.54 |
+| slow_cold 3 | 171.1 | 173.4 | 11.00 | −127 | −45 | 0.789 | 0.834 | 39.86 | 39.840 | 424.2 | 395.7 | 7.21 |
+| fast_hot 1 | 217.3 | 216.6 | 8.736 | 70.2 | 104 | 1.241 | 0.681 | 40.01 | 40.003 | 255.3 | 258.0 | 1.03 |
+| fast_hot 2 | 227.2 | 227.2 | 8.735 | 17.5 | −142 | 1.300 | 0.663 | 39.99 | 39.987 | 62.57 | 63.17 | 0.95 |
+| fast_hot 3 | 242.7 | 244.5 | 8.735 | −198 | −28 | 1.401 | 0.632 | 39.91 | 39.911 | 691.6 | 698.3 | 0.95 |
+
+The model_ripple row (at most 20%) is met at every corner and sample, with at most 7.2% at slow_cold and 1.2% elsewhere. The model reads high at slow_cold in two of three samples. The ripple window's last two periods differ from its first two by at most 1.7% (slow_cold sample 2), so the 0.3 ms deck has settled there. Ios is half the difference of the two phases' offset currents. One model run took 38 s of CPU at tt, 48 s at slow_cold and 36 s at fast_hot on this machine (`/usr/bin/time`, three runs on two jobs). Ten seeds at each corner (`--samples 10`, the runs that the model spread below uses) gave errors of 0.99 to 1.26% at tt, 1.7 to 8.6% at slow_cold and 0.94 to 1.05% at fast_hot, and a model gain of 39.86 to 40.07 dB against the model_gain row's 39.7 to 40.3.
+
+The ripple loop's part is checked by `tests/test_model_records.py` against the chop sweep at tt (commit 6e567d8, same netlist but for a comment), with the model bench's parameters of seeds 1 to 10 kept in `tests/cases/model/`. With the loop running, the model's ripple (0.81·Vos_int/(gain·k) plus the held ripple over L) lies within 0.42 uV of the chop bench's at every seed, 0.40 to 3.67 uV against 0.46 to 3.84 uV. The model leaves out CH4's charge injection, which the plan budgets at 0.8 uV. L is 94 to 96 dB at tt, so the offset current's share is below 0.01 uV. The model's time constant τ is 16.3 to 16.8 us at tt, where the plan asks for at most 40 us. The chop records do not settle with it. At the largest held ripple (seed 8) the envelope of the input-referred ripple falls from 1164 to 99 uV between 20 and 80 us after power-up, an e-folding time of 24 us. It then follows a slower tail, whose e-folding time grows from 90 us to over 300 us and which the model does not carry. That tail sets the chop bench's settling (0.14 to 0.64 ms). The test therefore only checks that no seed settles sooner than τ·ln(held ripple/2 uV) allows. See Design failures, "Ripple loop slower than its time constant".
+
+## Model offset and ripple over 1000 seeds
+
+`make model_spread` runs the model bench over 10 seeds at each corner and then `python3 -m model.spread --count 1000` over the three run folders. The spreads are those of the model bench's own runs: the sigma about zero of the chopped offset current, of the unchopped offset current (the mean of the two phases) and of Vos_int, each drawn from a normal distribution with a fixed generator seed, with every other parameter at its mean over the runs. The simulations were run as `signoff sim signoff/novrip.toml model --corner C --samples 10 -j 2` on the working tree of 2026-12-22, the command that the target runs, and the table was printed by the target's second step over those folders. All figures come from the model.
+
+| Corner | Runs | σ Ios chopped (nA) | σ Ios unchopped (nA) | σ Vos_int (uV) | Offset worst (uV) | mean | σ | 99% | Ripple worst (uV) | mean | σ | 99% |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 10 | 355 | 0.106 | 180 | 2.49 | 1.19 | 0.338 | 2.18 | 6.06 | 1.5 | 1.11 | 4.96 |
+| slow_cold | 10 | 290 | 0.131 | 201 | 3.64 | 1.63 | 0.523 | 3.16 | 6.03 | 1.49 | 1.1 | 4.94 |
+| fast_hot | 10 | 420 | 0.117 | 166 | 2.23 | 1.04 | 0.312 | 1.95 | 6.53 | 1.62 | 1.19 | 5.34 |
+
+Every drawn seed stays under the offset row's 15 uV and the ripple row's 10 uV. The ripple is set by Vos_int, whose sigma over these ten whole-circuit seeds (166 to 201 uV) is above the plan's 0.15 mV and the 0.127 mV of the integrator's own bench over six seeds. Ten seeds give that sigma to about ±22%. The offset is a worst-case sum of its terms, and the gap charge's term (0.7 to 1 uV, from the one-sigma charge of the recorded gap-charge run, not simulated here) is most of it.
+
+## Offset DAC transfer by its equations
+
+`make model_dac` (`python3 -m model.dac`) evaluates the correction code·2^(3 − gain)·vdd·R2/(512·Rdac·100) of the offset DAC's design equations, with R2 of 11 units and Rdac of 19.5, for every code, sign, gain and enable (1024 words) at 1.6, 1.8 and 2.0 V. These are the equations only, not a simulation.
+
+| vdd (V) | dac_gain | Full scale (mV) | Step (uV) |
+|---|---|---|---|
+| 1.8 | 0 | 9.995 | 158.7 |
+| 1.8 | 1 | 4.998 | 79.33 |
+| 1.8 | 2 | 2.499 | 39.66 |
+| 1.8 | 3 | 1.249 | 19.83 |
+| 1.6 | 0 | 8.885 | 141.0 |
+| 2.0 | 0 | 11.11 | 176.3 |
+
+At every supply and gain the signed transfer is monotonic, the two signs are exact mirror images, and the 130 words with code 0 or dac_en low give exactly zero.
+
+## Circuit fault through the model
+
+`tests/faults/r1_nine_units.patch` gives R1 a ninth unit in parallel beside its branch of one and a nineteenth unit, the count that the divider would need without the DAC. On a copy of the working tree of 2026-12-22 with the patch applied (`build/work/model/fault`), `signoff sim signoff/novrip.toml model --corner C --samples 3 -j 2` failed the model_gain row at all nine points and met model_ripple.
+
+| Corner | Model gain, nominal (dB) | Model gain, faulted (dB) | β faulted |
+|---|---|---|---|
+| tt | 39.89 to 40.01 | 40.80 to 40.92 | 0.00901 to 0.00902 |
+| slow_cold | 39.86 to 40.02 | 40.77 to 40.92 | |
+| fast_hot | 39.91 to 40.01 | 40.82 to 40.91 | |
+
+The model figures that move are β (0.01001 to 0.00902 at tt sample 1), the gain, x (0.898 to 0.809) and with it k and the held ripple (238.3 to 219.9 uV), which the transistors follow (241.2 to 222.7 uV), so model_ripple stays met. The fault has not been run through `signoff run`'s fault check.
