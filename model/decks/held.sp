@@ -1,0 +1,93 @@
+novrip model bench: whole circuit with the choppers held in either phase, the ripple loop held, then running on a servo
+.include netlist/novrip.spice
+.include benches/bridge_load.inc
+.param phase1=1 running=0
+
+* supply and bridge
+vdd vdd 0 {vdd}
+vbridge br 0 {vdd}
+vsigp inp bp dc 0 ac 0.5
+vsign bn inn dc 0 ac 0.5
+
+* chopping phases held through 1 kOhm, ripple loop enable
+vph1 ph1_held 0 {vdd*phase1}
+rph1 ph1_held ph1 1k
+vph2 ph2_held 0 {vdd*(1-phase1)}
+rph2 ph2_held ph2 1k
+vrrl rrl_en 0 {vdd*running}
+
+* DAC off, Gm2 fed from the loop break
+xdut vdd 0 inp inn outp outn ph1 ph2 rrl_en 0 0 0 0 0 0 0 0 0 0 fbp fbn cm gm2_p gm2_n cm novrip_core
+
+* main loop closed at DC, open above a millihertz, injected on one side
+lopen_p fbp gm2_p 1e9
+lopen_n fbn gm2_n 1e9
+cinject_p gm2_p inject 1e3
+cinject_n gm2_n 0 1e3
+vinject inject 0 dc 0 ac 0
+
+* The integrator's DC feedback while it runs, in parallel with the hold switches, which
+* short it out while rrl_en is low. Buffers sense the outputs, so that nothing but Cint
+* loads them, and 1 kOhm drives the summing nodes against their 22 to 35 MOhm
+* pseudo-resistors. A drive on the servo moves Gm5.
+eservo_p buffer_p 0 xdut.xrrl.int_p 0 1
+eservo_n buffer_n 0 xdut.xrrl.int_n 0 1
+vservo_p servo_p buffer_p dc 0 ac 0
+vservo_n servo_n buffer_n dc 0 ac 0 180
+rservo_p servo_p xdut.xrrl.sum_n 1k
+rservo_n servo_n xdut.xrrl.sum_p 1k
+
+* capacitors of the netlist, each on its own source
+CAPACITORS
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+
+foreach phase 1 0
+  alterparam phase1 = $phase
+  reset
+  op
+  let vod = v(outp) - v(outn)
+  let vfb = v(fbp) - v(fbn)
+  wrdata held_{$phase}.txt vod vfb
+
+  * bridge drive: open-loop gain and feedback ratio
+  alter @vsigp[acmag] = 0.5
+  alter @vsign[acmag] = 0.5
+  alter @vinject[acmag] = 0
+  ac dec 1 10 1k
+  let forward = mag(v(outp) - v(outn)) / mag(v(inp) - v(inn))
+  let ratio = mag(v(fbp) - v(fbn)) / mag(v(outp) - v(outn))
+  wrdata forward_{$phase}.txt forward ratio
+  CAPACITOR_CURRENTS
+
+  * injection at Gm2: loop gain
+  alter @vsigp[acmag] = 0
+  alter @vsign[acmag] = 0
+  alter @vinject[acmag] = 1
+  ac dec 1 10 1k
+  let loop = mag(v(fbp) - v(fbn)) / mag(v(gm2_p) - v(gm2_n))
+  wrdata loop_{$phase}.txt loop
+end
+
+* integrator running on the servo: its offset, then its gain and Gm5 from a drive on the servo
+alterparam phase1 = 1
+alterparam running = 1
+reset
+op
+let summing = v(xdut.xrrl.sum_p) - v(xdut.xrrl.sum_n)
+let integrated = v(xdut.xrrl.int_p) - v(xdut.xrrl.int_n)
+wrdata integrator_offset.txt summing integrated
+alter @vsigp[acmag] = 0
+alter @vsign[acmag] = 0
+alter @vservo_p[acmag] = 0.5
+alter @vservo_n[acmag] = 0.5
+ac dec 1 0.1 1k
+let integrator_gain = mag(v(xdut.xrrl.int_p) - v(xdut.xrrl.int_n)) / mag(v(xdut.xrrl.sum_p) - v(xdut.xrrl.sum_n))
+let zero = 0 * integrator_gain
+let transfer = mag(v(outp) - v(outn)) / mag(v(xdut.xrrl.int_p) - v(xdut.xrrl.int_n))
+wrdata nulling.txt integrator_gain zero transfer
+.endc
+.end
