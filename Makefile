@@ -35,15 +35,23 @@ pytest: setup
 	esac
 
 # every configuration, whole
-signoff: layout
+signoff: layout rtl
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config -v || exit 1; done
 
 test: pytest signoff
 
 # the whole circuit at the typical corner: function and chop figures
-main: setup
+main: setup rtl
 	signoff sim signoff/novrip.toml fn --corner tt --samples 0
 	signoff sim signoff/novrip.toml chop --corner tt --samples 0
+
+# the configuration logic compiled for Icarus, which the function bench runs in d_cosim
+.PHONY: rtl
+rtl: build/rtl/novrip_control.vvp
+
+build/rtl/novrip_control.vvp: rtl/novrip_control.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
 
 # one bench at one corner while designing: make sim BENCH=chop CORNER=tt
 sim:
@@ -111,3 +119,22 @@ layout:
 # the layout's picture in doc/plots, with the kit tools' Python, which has the klayout module
 layout-plot: layout
 	$${PYTHON_EXE:-python3} layout/transconductor_plot.py build/layout/transconductor.gds doc/plots/transconductor_layout.png
+
+# the configuration logic's bench, reset test and flow, outside signoff
+.PHONY: logic
+logic: setup
+	$(PYTHON) -m measure.rtl
+	$(PYTHON) -m measure.flow
+
+# Python model, outside CI: offset and ripple over 1000 seeds drawn to the spreads of 10 model
+# bench runs at each corner, and the offset DAC's transfer over every word by its equations
+.PHONY: model_spread model_dac
+MODEL_SPREAD_DIR ?= build/runs/model_spread
+model_spread: setup layout
+	for corner in tt slow_cold fast_hot; do \
+	  signoff sim signoff/novrip.toml model --corner $$corner --samples 10 -j 2 --out $(MODEL_SPREAD_DIR)/$$corner || exit 1; \
+	done
+	$(PYTHON) -m model.spread --count 1000 $(addprefix $(MODEL_SPREAD_DIR)/,tt slow_cold fast_hot)
+
+model_dac: setup
+	$(PYTHON) -m model.dac

@@ -28,8 +28,8 @@ def expected_legs(word):
     return p_side + [1 - level for level in p_side]
 
 
-def read_record(path):
-    """Supply and {word: 22 leg voltages}; every word exactly once, nothing else."""
+def read_word_record(path, values):
+    """Supply and {word: values floats} of a record with every DAC input word exactly once, nothing else."""
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
@@ -45,22 +45,27 @@ def read_record(path):
         raise MeasureError(f"{path}: supply {supply} is not positive")
     record = {}
     for fields in lines[1:]:
-        if len(fields) != 1 + 2 * LEGS:
-            raise MeasureError(f"{path}: a line has {len(fields)} fields, not {1 + 2 * LEGS}: {' '.join(fields)[:80]}")
+        if len(fields) != 1 + values:
+            raise MeasureError(f"{path}: a line has {len(fields)} fields, not {1 + values}: {' '.join(fields)[:80]}")
         try:
             word = int(fields[0])
-            levels = [float(value) for value in fields[1:]]
+            numbers = [float(value) for value in fields[1:]]
         except ValueError as error:
             raise MeasureError(f"{path}: unparsed line: {' '.join(fields)[:80]}") from error
-        # a NaN would pass judge's comparisons unseen
-        if not all(math.isfinite(volts) for volts in levels):
-            raise MeasureError(f"{path}: word {word} has a level that is not a finite number")
+        # a NaN would pass every comparison unseen
+        if not all(math.isfinite(number) for number in numbers):
+            raise MeasureError(f"{path}: word {word} has a value that is not a finite number")
         if word in record or not 0 <= word < WORDS:
             raise MeasureError(f"{path}: word {word} repeated or out of range")
-        record[word] = levels
+        record[word] = numbers
     if len(record) != WORDS:
         raise MeasureError(f"{path}: {len(record)} words, not {WORDS}")
     return supply, record
+
+
+def read_record(path):
+    """Supply and {word: 22 leg voltages}."""
+    return read_word_record(path, 2 * LEGS)
 
 
 def judge(supply, record):

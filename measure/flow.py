@@ -1,7 +1,6 @@
 """novrip_control through the stock OpenROAD flow, timed at the slow and fast corners alone."""
 
 import json
-import math
 import os
 import re
 import shutil
@@ -10,7 +9,7 @@ import sys
 import time
 
 from measure.deck import print_figure, run_main
-from measure.waveform import MeasureError
+from measure.waveform import MeasureError, finite_number
 
 CONFIG = "flow/config.mk"
 STA_SCRIPT = "flow/sta.tcl"
@@ -41,14 +40,7 @@ def one_line(text, pattern, what):
 
 
 def one_number(text, pattern, what):
-    field = one_line(text, pattern, what)
-    try:
-        value = float(field)
-    except ValueError as error:
-        raise MeasureError(f"{what}: {field!r} is not a number") from error
-    if not math.isfinite(value):
-        raise MeasureError(f"{what}: {field!r} is not finite")
-    return value
+    return finite_number(one_line(text, pattern, what), what)
 
 
 # reports

@@ -1,12 +1,11 @@
 """Per-corner results table for the README, from the values.csv that a signoff run leaves, with each row's netlist."""
 
 import csv
-import math
 import sys
 import tomllib
 
 from measure.deck import run_main
-from measure.waveform import MeasureError
+from measure.waveform import MeasureError, finite_number
 
 CORNERS = ("tt", "slow_cold", "fast_hot", "ss_hot_low", "ff_cold_high")
 
@@ -74,12 +73,7 @@ def read_values(path):
             raise MeasureError(f"{path}: no column {error}") from error
         if None in (row, where, text, netlist):
             raise MeasureError(f"{path}:{number}: short line")
-        try:
-            value = float(text)
-        except ValueError as error:
-            raise MeasureError(f"{path}:{number}: value {text!r} of row {row} is not a number") from error
-        if not math.isfinite(value):
-            raise MeasureError(f"{path}:{number}: value {text!r} of row {row} is not finite")
+        value = finite_number(text, f"{path}:{number}: value of row {row}")
         if not where.split() or not netlist.strip():
             raise MeasureError(f"{path}:{number}: row {row} names no corner or no netlist")
         values.setdefault(row, []).append((where.split()[0], value, netlist.strip()))

@@ -9,6 +9,17 @@ class MeasureError(ValueError):
     """A record that cannot be measured: missing, garbled or too short."""
 
 
+def finite_number(text, what):
+    """A number that must parse and be finite; what names it in the error."""
+    try:
+        value = float(text)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"{what}: {text!r} is not a number") from error
+    if not math.isfinite(value):
+        raise MeasureError(f"{what}: {text!r} is not finite")
+    return value
+
+
 def read_table(path, columns=None, min_rows=2):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 

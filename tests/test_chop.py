@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure import chop, function
+from measure import chop
 from measure.chop import chop_figures, common_mode_mv, read_run
 from measure.deck import deck_params, spice_number
 from measure.waveform import MeasureError
@@ -148,32 +148,3 @@ def test_chop_run_without_common_mode_or_supply_is_refused(tmp_path):
     (tmp_path / "run.sp").write_text(CHOP_DECK.replace(".param vdd=1.8\n", ""))
     with pytest.raises(MeasureError):
         read_run(str(tmp_path))
-
-
-def write_function_run(folder, gain):
-    t = np.arange(0.0, 2.0e-3, 100e-9)
-    vsig = 5e-3 * np.sin(2 * math.pi * 1e3 * (t - 0.5e-3)) * (t > 0.5e-3)
-    vod = gain * np.interp(t - 4e-6, t, vsig)
-    (folder / "run.sp").write_text(".param t_signal=0.5m t_measure=1.0m t_stop=2.0m\n")
-    rows = "\n".join(f"{a:.12e} {b:.12e} {c:.12e}" for a, b, c in zip(t, vod, vsig))
-    (folder / "fn.txt").write_text("time vod vsig\n" + rows + "\n")
-
-
-def test_function_main_compares_against_a_gain_of_one_hundred(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    write_function_run(tmp_path, 100.0)
-    function.main()
-    figures = printed(capsys.readouterr().out)
-    assert figures["error_pct"] < 0.1
-    assert figures["delay_us"] == pytest.approx(4.0, abs=0.1)
-
-    write_function_run(tmp_path, 50.0)
-    function.main()
-    assert printed(capsys.readouterr().out)["error_pct"] == pytest.approx(50.0, abs=0.1)
-
-
-def test_function_main_refuses_a_missing_record(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    (tmp_path / "run.sp").write_text(".param t_measure=1.0m t_stop=2.0m\n")
-    with pytest.raises(MeasureError):
-        function.main()

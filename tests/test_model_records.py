@@ -67,6 +67,15 @@ def test_settling_is_no_faster_than_tau_allows():
         assert chop["settle_ms"] >= decay, sample
 
 
+# A listed miss: the chop records settle with a slow tail that the model's tau does not carry.
+@pytest.mark.xfail(strict=True, reason="the ripple loop settles with a 90 to 300 us tail that tau does not predict")
+def test_settling_matches_the_model_within_a_third():
+    for sample, parameters, chop in recorded():
+        figures = novrip.figures(parameters)
+        decay = figures["tau_us"] * 1e-3 * math.log(figures["held_ripple_uv"] / SETTLE_TOLERANCE_UV)
+        assert chop["settle_ms"] == pytest.approx(decay, rel=1 / 3), sample
+
+
 def spread_folder(tmp_path, samples):
     for sample in samples:
         folder = tmp_path / "spec" / "model" / f"tt_sample_{sample}"

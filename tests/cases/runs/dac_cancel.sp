@@ -23,7 +23,7 @@ set wr_singlescale
 set wr_vecnames
 * full precision, so that time steps under 0.1 ps stay apart
 set numdgt=15
-save v(outp) v(outn) v(inp) v(inn) v(bp) v(bn)
+save v(outp) v(outn) v(inp) v(inn) v(bp) v(bn) v(xdut.fbp) v(xdut.fbn)
 tran 20n 2.0m 0 100n
 let vod = v(outp) - v(outn)
 * the imbalance is left out of vid so the offset figure is the residual after cancellation
@@ -31,5 +31,15 @@ let vid = v(inp) - v(inn) - 10m
 let vcm = (v(outp) + v(outn)) / 2
 wrdata chop.txt vod vid vcm
 meas tran out_cm avg vcm from=1.2m to=1.4m
+
+* the input at the pins and at Gm2, before and after the step, to separate the residual's causes
+let pins = v(inp) - v(inn)
+let feedback = v(xdut.fbp) - v(xdut.fbn)
+meas tran pins_final avg pins from=1.2m to=1.4m
+meas tran feedback_final avg feedback from=1.2m to=1.4m
+meas tran output_final avg vod from=1.2m to=1.4m
+meas tran pins_step avg pins from=1.6m to=2.0m
+meas tran feedback_step avg feedback from=1.6m to=2.0m
+meas tran output_step avg vod from=1.6m to=2.0m
 .endc
 .end

@@ -117,6 +117,8 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 While designing, `make sim BENCH=chop CORNER=tt` (or `signoff sim signoff/novrip.toml chop --corner tt`) runs one bench at one corner. `make layout` draws the transconductor and `make layout-plot` renders its picture. Runs too long or too special for CI have targets of their own, and their results are kept in the Recorded runs document under `doc/`: `make recorded` (the design review's cases), `make crossings` (each block's shortest bench at the crossings of the ranges), `make sweep` (the chop bench over 30 seeds at tt and 10 at each of slow_cold and fast_hot), `make drift` (10 ms at fast_hot) and `make psrr_floor` (the PSRR bench at ten times tighter reltol).
 
+The Python model in `model/` computes gain error, offset, ripple and noise from parameters that its bench (`signoff sim signoff/novrip.toml model`) takes from the whole circuit at the run's corner and seed, with the choppers held. The same bench compares the model's ripple with the transistors' while the ripple loop is held, where the ripple is hundreds of microvolts. `make model_spread` draws the offset and ripple of 1000 seeds at each corner from the spreads of 10 model runs there, and `make model_dac` prints the offset DAC's transfer over every word by its design equations.
+
 Benches are plain ngspice decks in `benches/`. They drive the real bridge (four 5 kOhm resistors from their own source), clocks with 5 ns edges and a 50 ns gap through 1 kOhm, and the 100 kOhm and 10 pF load with 2 pF a side. One bench holds the offset DAC alone: `benches/dac_logic.sp` steps through all 1024 input words (six code bits, sign, two gain bits, enable) and `measure/dac_logic.py` counts the ladder legs that sit more than 10% of vdd from the level the word asks for; its row, dac_logic, is one of our own at all five corners. Whatever is computed outside ngspice (period averages, the chopping-tone amplitude, settling, the delay-removed function error, the noise floor, phase margins, the start-up operating point) is in `measure/`, with its tests in `tests/`.
 
 ## Status

@@ -121,3 +121,13 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 **Replica detector off by the finger count.** A quarter-size copy of the core, built from single-finger devices, was meant to place bias_ok's threshold just under the core's own operating point. A one-finger nfet_01v8 carries 5.5% less than a quarter of the four-finger core_n1 at ss and 3 to 6% more at ff, at equal Vds, which moved the threshold by about ±7% over corners. At slow_cold bias_ok then stayed low at 1.6 V.
 
 **Replica detector that never released.** A full-size copy of the core, with its degeneration 2% longer, put the threshold at 93 to 96% of the final current without mismatch. With mismatch the copy's own devices move that threshold by a few percent, which is more than the 4 to 7% left above it. In the chop bench at tt, sample 1, bias_ok stayed at 0 V for the whole record, so the ripple loop never ran and the ripple read 1.57 mV (2.09 mV at fast_hot, sample 1). A threshold on the current itself has only the 10% between 90 and 100% to live in. bias_ok now comes from a leg that copies the core's current through 700 squares of poly into a copy of core_n1, so it needs about 0.4 V more supply than the core, and that leg is compared with half the core's current. On a 1 ms ramp the bias block alone (a scratch deck, not kept: the bias subcircuit with the ripple loop's bias diode as its load) released at 1.05 to 1.43 V of supply with the bias at 93.0 to 99.0% of its final value, over eight seeds at tt, slow_cold, fast_hot and ss_hot_low and the nominal draw at ff_cold_high. The halving leaves the comparison tens of percent away from a wrong decision, so mismatch moves only the supply at which it is made.
+
+## Configuration logic
+
+**Clock tree on the clear net.** cs_n reaches the reset pins of the counter and shift register through the frame clear gate, and the flow's clock tree builder took those pins for sinks of cs_n. It balanced them against the word register with 272 delay buffers, and detailed placement then failed (DPL-0036). The builder now skips the clear net (`flow/pre_cts.tcl`), and the clear is timed as data, with recovery, removal and its race against the commit.
+
+## Model
+
+**Integrator gain read under mismatch.** The model bench first took the integrator's gain from the integrator bench's deck at the run's seed and read 54 dB instead of 85. With mismatch (`signoff sim signoff/novrip.toml integrator --corner tt --samples 2`) that deck reads 49 to 54 dB, because its 1 TOhm servo cannot hold the amplifier against the 22 to 35 MOhm pseudo-resistors at its own inputs, so the integrator's offset drives its outputs off their working point. The integrator_gain row runs without mismatch and is not affected. The model bench now reads the gain, the offset and Gm5 in the whole circuit, with buffers sensing the integrator's outputs and 1 kOhm driving its summing nodes.
+
+**Ripple loop slower than its time constant.** With the simulated parameters, τ = Cint·Cm/(k·Cs·gm5) is 16 to 17 us at tt and the ratio (Cs/Cint)·gm5/(β·gm2) is 0.38 to 0.43, twice the plan's 0.2. The chop records' ripple envelope falls at about that rate for its first decade only, then follows a tail with e-folding times of 90 to over 300 us, which sets the settling row's 0.14 to 0.64 ms at tt. The model does not carry that tail, and its cause has not been found. A slow common-mode mode of the summing nodes (their pseudo-resistors against Cs and Cint) or of the CMFB's slow path are candidates that were not tested. The model's settling figure, 7.7τ + 0.15 ms, is therefore not a prediction of the settling row.

@@ -66,6 +66,46 @@ One chop run (2 ms of transient, whole circuit) takes 62 to 75 s of CPU at relto
 
 The output common mode did not move, which is the fix of DR8. The −41 uV residual is 0.4% of the correction. Its cause has not been pinned down yet: the DAC's own bench, with an ideal amplifier, gives 0.12% at code 63, and the rest is not accounted for.
 
+### Residual after cancelling, on the working tree
+
+The −41 uV above was recorded on commit 4ff6267, before the input chopper, the common-mode feedback and the folding sources were reworked. We ran the same case on the working tree of 2026-12-22 (schematic, `signoff sim runs/recorded.toml dac_cancel --corner tt --samples 0 --out build/work/fn/dac_cancel`). The deck now also averages the differential voltage at the input pins and at Gm2's inputs (v(fbp) − v(fbn)) over the offset's window, 1.2 to 1.4 ms, so that the residual can be taken apart. The DAC's code-63 value comes from the DAC bench (`signoff sim signoff/novrip.toml dac --corner tt --samples 0`), which holds the outputs at vdd/2 so that v(fbp) − v(fbn) is the correction at the input.
+
+| quantity at tt, 1.2 to 1.4 ms | value |
+|---|---|
+| residual input offset (output over the measured gain) | +12.0 uV |
+| gain | 39.989 dB |
+| output common mode | 0.8975 V |
+| input at the pins, v(inp) − v(inn) | 10 mV − 3.96 uV |
+| Gm2's input, v(fbp) − v(fbn) | 9.9987 mV |
+| DAC's correction in the loop, v(fbp) − v(fbn) − vod/100.014 | 9.9867 mV |
+| DAC's correction on its own bench, code 63, gain 0 | 9.9882 mV (−0.12%) |
+
+With the loop closed, the output over the feedback factor is the gap between what Gm2 sees and the DAC's correction, so the residual splits into three terms:
+
+| term | contribution |
+|---|---|
+| the DAC's code-63 value under 10 mV·vdd/1.8 V | +11.8 uV |
+| the bridge loaded by the chopped input (10 mV read as 10 mV − 3.96 uV at the pins) | −4.0 uV |
+| Gm2 settling above the pins, and the DAC 1.5 uV lower in the loop than on its bench | +4.2 uV |
+| sum, against the measured +12.0 uV | +12.0 uV |
+
+So on the present netlist the residual is set by the DAC's own code-63 value. It is 0.12% under the nominal, because the ladder gives 504/512 of vdd·R2/(100·Rdac) and the leg switches add to Rdac. The other two terms are a few uV each and nearly cancel. The loop's finite gain only scales the output and is no cause. The DAC's output resistance in the feedback ratio and the real output common mode are both in the in-loop correction, which agrees with the DAC bench to 1.5 uV. The Gm2 figure rests on ngspice's five printed digits, so it is good to about 0.1 uV. The residual is well under the 2% full-scale row of the DAC bench, and no design fault turned up.
+
+The same deck on a copy of commit 4ff6267 (`git archive 4ff6267`, the averages added, `signoff sim runs/recorded.toml dac_cancel --corner tt --samples 0` in that copy) gave −41.0 uV again, and takes apart the same way:
+
+| term on commit 4ff6267 | contribution |
+|---|---|
+| the DAC's code-63 value under 10 mV·vdd/1.8 V | +11.8 uV |
+| the bridge loaded by the chopped input (the pins read 9.9987 mV) | −1.3 uV |
+| Gm2 settling 51.4 uV under the pins (9.9473 mV against 9.9987 mV) | −51.4 uV |
+| sum, against the measured −41.0 uV | −40.9 uV |
+
+The −41 uV was therefore the two transconductors' unequal gain on that netlist. Gm2's input sat 0.51% under the pins at 10 mV and 0.93% under them for the 5 mV step, which is also the gain's 0.92% shortfall (39.92 dB). The DAC's correction is not scaled by that ratio, so the ratio's error on the 10 mV showed up whole in the residual. The netlist of the working tree brings Gm2 to within 3 uV of the pins at 10 mV and the gain to 39.989 dB, which leaves the DAC's own +11.8 uV.
+
+### Function bench with the logic setting the DAC
+
+The function bench writes the DAC's word over SPI in d_cosim and cancels +10 mV (code 63, sign 0) in CI. The opposite imbalance was run once by hand, `signoff sim signoff/novrip.toml fn --corner tt --samples 0 --at offset_mv=-10` (working tree of 2026-12-22, netlist of commit 47aa7f1, extracted transconductor, 2.8 min). The frame then sets the sign bit (word 4088), and the function error is 0.330% with the output common mode 2.47 mV under vdd/2, the same as for +10 mV to the last printed digit because the nominal draw is symmetric. The function_dac_word row expects the +10 mV word, so it reads as missed on that run by design. No row runs −10 mV in CI, because the DAC bench holds both signs at every corner.
+
 ## DR9: summing nodes started 0.3 V off
 
 `signoff sim -j 4 runs/recorded.toml chop_sum_high chop_sum_low --corner tt --samples 2 --out build/runs/seeded`, with the integrator's summing nodes forced by `.ic` to 1.12 V or 0.52 V (their operating point is 0.82 V) and the supply already up:
@@ -241,7 +281,7 @@ The model bench (`python3 -m model.bench`, bench model of `signoff/novrip.toml`)
 | fast_hot 2 | 227.2 | 227.2 | 8.735 | 17.5 | −142 | 1.300 | 0.663 | 39.99 | 39.987 | 62.57 | 63.17 | 0.95 |
 | fast_hot 3 | 242.7 | 244.5 | 8.735 | −198 | −28 | 1.401 | 0.632 | 39.91 | 39.911 | 691.6 | 698.3 | 0.95 |
 
-The model_ripple row (at most 20%) is met at every corner and sample, with at most 7.2% at slow_cold and 1.2% elsewhere. The model reads high at slow_cold in two of three samples. The ripple window's last two periods differ from its first two by at most 1.7% (slow_cold sample 2), so the 0.3 ms deck has settled there. Ios is half the difference of the two phases' offset currents. One model run took 38 s of CPU at tt, 48 s at slow_cold and 36 s at fast_hot on this machine (`/usr/bin/time`, three runs on two jobs). Ten seeds at each corner (`--samples 10`, the runs that the model spread below uses) gave errors of 0.99 to 1.26% at tt, 1.7 to 8.6% at slow_cold and 0.94 to 1.05% at fast_hot, and a model gain of 39.86 to 40.07 dB against the model_gain row's 39.7 to 40.3.
+The model_ripple row (at most 20%) is met at every corner and sample, with at most 7.2% at slow_cold and 1.2% elsewhere. The model reads high at slow_cold in two of three samples. The ripple window's last two periods differ from its first two by at most 1.7% (slow_cold sample 2), so the 0.3 ms deck has settled there. Ios is half the difference of the two phases' offset currents. The model's noise estimate, 1.2 times the root sum of gm1's and gm2's pair noise and the plan's budget terms for the devices that the bench does not simulate, read 27.2 to 27.9 nV/rtHz at fast_hot (125 C), against 34.3 nV/rtHz from the noise bench at the same corner in the clean-clone CI run of c19490d, so it reads about 20% low. One model run took 38 s of CPU at tt, 48 s at slow_cold and 36 s at fast_hot on this machine (`/usr/bin/time`, three runs on two jobs). Ten seeds at each corner (`--samples 10`, the runs that the model spread below uses) gave errors of 0.99 to 1.26% at tt, 1.7 to 8.6% at slow_cold and 0.94 to 1.05% at fast_hot, and a model gain of 39.86 to 40.07 dB against the model_gain row's 39.7 to 40.3.
 
 The ripple loop's part is checked by `tests/test_model_records.py` against the chop sweep at tt (commit 6e567d8, same netlist but for a comment), with the model bench's parameters of seeds 1 to 10 kept in `tests/cases/model/`. With the loop running, the model's ripple (0.81·Vos_int/(gain·k) plus the held ripple over L) lies within 0.42 uV of the chop bench's at every seed, 0.40 to 3.67 uV against 0.46 to 3.84 uV. The model leaves out CH4's charge injection, which the plan budgets at 0.8 uV. L is 94 to 96 dB at tt, so the offset current's share is below 0.01 uV. The model's time constant τ is 16.3 to 16.8 us at tt, where the plan asks for at most 40 us. The chop records do not settle with it. At the largest held ripple (seed 8) the envelope of the input-referred ripple falls from 1164 to 99 uV between 20 and 80 us after power-up, an e-folding time of 24 us. It then follows a slower tail, whose e-folding time grows from 90 us to over 300 us and which the model does not carry. That tail sets the chop bench's settling (0.14 to 0.64 ms). The test therefore only checks that no seed settles sooner than τ·ln(held ripple/2 uV) allows. See Design failures, "Ripple loop slower than its time constant".
 
@@ -283,3 +323,31 @@ At every supply and gain the signed transfer is monotonic, the two signs are exa
 | fast_hot | 39.91 to 40.01 | 40.82 to 40.91 | |
 
 The model figures that move are β (0.01001 to 0.00902 at tt sample 1), the gain, x (0.898 to 0.809) and with it k and the held ripple (238.3 to 219.9 uV), which the transistors follow (241.2 to 222.7 uV), so model_ripple stays met. The fault has not been run through `signoff run`'s fault check.
+
+## Function bench with the configuration logic
+
+The function bench runs novrip_control in ngspice's d_cosim (Icarus, built by `make rtl` into build/rtl/). The bench acts as the chip's SPI master at 10 MHz and writes one frame, 0xDF8, at 120 us. That frame keeps the ripple loop on and sets the DAC to code 63, gain 0 and sign 0, which cancels the bridge's +10 mV imbalance at 1.8 V (each bridge resistor is 0.56% off 5 kOhm, so the imbalance follows the supply). The full-scale 1 kHz signal starts at 0.5 ms and the window runs from 1 to 2 ms. Each corner was run once on the schematic, working tree of 2026-12-22, with `signoff sim signoff/novrip.toml fn --corner C --samples 0 --out build/work/fn/final_C`:
+
+| corner | error | delay | output common mode less vdd/2 | word on the pins | CPU |
+|---|---|---|---|---|---|
+| tt | 0.330% | 5.15 us | −2.47 mV | 0xDF8 | 245 s |
+| slow_cold | 0.397% | 7.13 us | +0.30 mV | 0xDF8 | 208 s |
+| fast_hot | 0.409% | 3.90 us | −5.08 mV | 0xDF8 | 158 s |
+| ss_hot_low | 0.708% | 3.88 us | −0.74 mV | 0xDF8 | 148 s |
+| ff_cold_high | 0.348% | 6.96 us | −4.23 mV | 0xDF8 | 249 s |
+
+The bench at HEAD (d77ec5b, balanced bridge, DAC pins tied) read 0.280% at tt and took 150 s of CPU, against 245 s now. The first 30 us cost the same in both (4.7 s), so the extra time comes after the frame, with the DAC on and 10 mV at the input. The CPU figures are ngspice's own count, two runs at a time beside other jobs, so they spread by some tens of seconds.
+
+The opposite imbalance (−10 mV, sign bit set, `--at offset_mv=-10`) gets no row. It would cost one more whole-circuit run in CI, and the sign is already shown at every corner by the DAC bench (both signs' full scale and monotonic steps) and by the DAC logic bench (every sign leg).
+
+## Offset DAC with the feedback network
+
+The DAC bench holds outp and outn at vdd/2 and reads v(fbp) − v(fbn), the correction at the input, for all 1024 input words (`signoff sim signoff/novrip.toml dac --corner C --samples 0`, schematic, working tree of 2026-12-22, about 23 s each):
+
+| corner | zero (code 0 or dac_en low) | non-monotonic steps | full scale, worst of 4 gains and 2 signs |
+|---|---|---|---|
+| tt | 0.16 uV | 0 | −0.118% |
+| slow_cold | 0.13 uV | 0 | −0.093% |
+| fast_hot | 0.31 uV | 0 | −0.177% |
+| ss_hot_low | 0.18 uV | 0 | −0.204% |
+| ff_cold_high | 0.04 uV | 0 | −0.070% |
