@@ -108,6 +108,12 @@ plots: setup
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check matplotlib
 	$(PYTHON) -m measure.plots build/signoff/novrip/spec doc/plots
 
+# the datasheet's characteristics table from the last whole signoff run: make datasheet RUN="the CI run of commit X"
+.PHONY: datasheet
+datasheet: setup
+	test -n "$(RUN)" || { echo "name the run: make datasheet RUN=..." >&2; exit 1; }
+	$(PYTHON) -m measure.datasheet signoff/novrip.toml build/signoff/novrip/spec/values.csv doc/datasheet.md --run "$(RUN)"
+
 # input transconductor: GDS from the kit's device generators into build/layout, and its picture
 .PHONY: layout layout-plot
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn. Each finding below is a case worked through the plan by hand that the plan, as first written, would have failed. The plan now carries every fix. The last column names the row or the run in the project's Recorded runs that shows the fix in simulation. Where that row or run has not passed yet, the entry says so. Row figures are the worst over corners and seeds of the whole signoff run of commit c19490d (the clean-clone CI run), with the extracted transconductor and every other block schematic.
+The plan was reviewed before any circuit was drawn. Each finding below is a case worked through the plan by hand that the plan, as first written, would have failed. The plan now carries every fix. The last column names the row or the run in the project's Recorded runs that shows the fix in simulation. Where that row or run has not passed yet, the entry says so. Row figures are the worst over corners and seeds of the whole signoff run of commit 7588a69 (the clean-clone CI run), with the extracted transconductor and every other block schematic.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The plan was reviewed before any circuit was drawn. Each finding below is a case
      - With the loop gain near 80 dB the residual ripple sits at the bench's numerical floor, so a 20% model match would be decided by solver noise.
      - serious
      - The model is compared with the ripple loop held, where the ripple is millivolts. The floor is shown once at ten times tighter reltol.
-     - recorded tight-reltol run on the first circuit (offset moved 0.006 uV); model_ripple row is pending until the model exists
+     - model_ripple row at three corners over 3 seeds (held ripple of the transistors 24 to 698 uV, model within 7.2%); recorded tight-reltol run on the first circuit (offset moved 0.006 uV)
    * - DR6
      - Four 10 kOhm input switches add 29.7 nV/rtHz and take the estimate to 45.4 nV/rtHz at 125 C.
      - serious
@@ -51,7 +51,7 @@ The plan was reviewed before any circuit was drawn. Each finding below is a case
      - A single-ended DAC at code 63 drops both outputs by about 0.5 V through R2, so a full-scale signal clips.
      - serious
      - Push-pull DAC with equal and opposite currents in every code, both sides at vdd/2 at code 0 and when off.
-     - recorded run on the first circuit with +10 mV cancelled by code 63: output common mode unchanged at 0.973 V
+     - function_common_mode row: the function bench with +10 mV cancelled by code 63, written over SPI in d_cosim, keeps the output common mode within 5.1 mV of vdd/2 at five corners; recorded run on the first circuit: unchanged at 0.973 V
    * - DR9
      - The integrator's summing nodes had no DC path, so junction leakage rails them within seconds at 125 C.
      - serious
@@ -222,5 +222,25 @@ The first circuit met every binding row at tt, slow_cold and fast_hot. A second 
      - minor
      - That pair and mirror at 8/16, the half-supply divider at twice the width.
      - output_common_mode rows; the long sweep repeated on the new netlist, recorded
+   * - DR37
+     - Found while constraining the configuration logic: the rising edge of cs_n commits the frame and, through the frame clear, resets the counter that the commit samples. If the clear reaches the counter's output before the word register's hold time ends, a good frame is dropped.
+     - minor
+     - The SDC enables OpenSTA's timing through the reset pins, so the race is a hold check at the word register, and the clock tree builder skips the clear net so that it does not delay the clear against the commit.
+     - logic_slack row (clear against commit 0.138 ns at the fast corner, worst slack 0.103 ns, a counter hold path)
+   * - DR38
+     - Found by the Python model: the ripple loop's time constant from simulated parameters is 16 to 17 us at tt, but the chop records settle with a 90 to 300 us tail that the model does not carry.
+     - minor
+     - None yet. The settling row is met at every corner with the tail in it. The model's settling check stands as an expected failure and in the pending list.
+     - settling row; model test against the chop sweep at tt
+   * - DR39
+     - Found by the function bench with the DAC acting: the −41 uV left after cancelling +10 mV at code 63 on an early netlist was Gm2 reading 0.51% under Gm1 at 10 mV, which the DAC's correction does not share.
+     - minor
+     - None needed on the present netlist, where Gm2 sits within 3 uV of the pins and the residual is +12 uV, set by the DAC's code-63 value (0.12% under nominal).
+     - function rows with the logic setting the DAC in d_cosim, dac_full_scale row at five corners, recorded run
+   * - DR40
+     - Found by the crossings run: the supply current is 288 uA at ss, 125 C, 1.6 V with low R and C, against 189 uA at tt, because the constant-gm bias rises as 1/(μ·R²) and every block follows it.
+     - minor
+     - None. The specification holds the supply current at the typical corner only, and the figure stays under 300 uA at every crossing run.
+     - supply_current row at tt; crossings, recorded
 
 A further review of the plan sent one more case: the mismatch of unchopped PMOS cascodes at the folding nodes gives a DC offset that can exceed 15 uV. It held for the plan as first written and is DR13 above, mended before that review by moving CH3 to the branch drains.

@@ -14,18 +14,28 @@ WHOLE = "schematic, extracted Gm1 and Gm2"
 
 # parameter, rows whose values it gathers, conditions, unit, where the figure comes from
 ENTRIES = (
-    ("Closed-loop gain", ("gain", "gain_fast_hot_low", "gain_ss_hot_low"), "all corners, 6 seeds each", "dB", WHOLE),
-    ("Residual input offset, magnitude", ("offset", "offset_fast_hot_low"), "all corners, 6 seeds each, no trim", "uV", WHOLE),
-    ("Output ripple at 50 kHz, input-referred", ("ripple", "ripple_fast_hot_low"), "ripple loop on, 6 seeds each", "uV", WHOLE),
-    ("Offset and ripple settling", ("settling",), "to within 2 uV, from power-up", "ms", WHOLE),
+    ("Closed-loop gain", ("gain", "gain_fast_hot_low", "gain_ss_hot_low"), "three corners and two crossings, 6 seeds each", "dB", WHOLE),
+    ("Residual input offset, magnitude", ("offset", "offset_fast_hot_low"), "three corners and fast_hot at 1.6 V, 6 seeds each, no trim", "uV", WHOLE),
+    ("Output ripple at 50 kHz, input-referred", ("ripple", "ripple_fast_hot_low"), "ripple loop on, three corners and fast_hot at 1.6 V, 6 seeds each", "uV", WHOLE),
+    ("Offset and ripple settling", ("settling",), "to within 2 uV, from power-up, three corners, 6 seeds each", "ms", WHOLE),
     ("Input noise at 1 kHz (estimate)", ("noise",), "125 C, 1.2 × thermal floor of .noise", "nV/rtHz", WHOLE),
-    ("Function error", ("function", "function_ss_hot_low"), "±10 mV 1 kHz, delay removed", "%", WHOLE),
+    ("Function error", ("function", "function_ss_hot_low"), "±10 mV at 1 kHz on +10 mV cancelled by the DAC, delay removed", "%", WHOLE),
     ("Main loop phase margin", ("phase_margin",), "choppers held in either phase", "deg", WHOLE),
     ("Local loops phase margin", ("local_loops", "local_loops_fast_hot_low"), "CMFB and integrator loops", "deg", WHOLE),
     ("Output common mode less vdd/2", ("output_common_mode", "output_common_mode_fast_hot_low"), "balanced bridge", "mV", WHOLE),
     ("Supply current", ("supply_current",), "tt, bridge excluded", "uA", WHOLE),
     ("Start-up time", ("startup",), "1 us and 1 ms supply ramps", "us", WHOLE),
     ("PSRR at DC", ("psrr",), "100 mV supply step", "dB", WHOLE),
+    ("Output common mode, DAC at code 63", ("function_common_mode",), "function bench", "mV", WHOLE),
+    ("DAC correction at code 0 or disabled", ("dac_zero",), "every gain and sign", "uV", "schematic"),
+    ("DAC full-scale error", ("dac_full_scale",), "code 63, every gain and sign", "%", "schematic"),
+    ("DAC steps against the code's direction", ("dac_monotonic",), "every code, gain and sign", "steps", "schematic"),
+    ("Model against transistors, held ripple", ("model_ripple",), "rrl_en low, 3 seeds", "%", "model and schematic"),
+    ("Closed-loop gain by the model", ("model_gain",), "3 seeds", "dB", "model"),
+    ("Logic bench failures", ("logic_bench",), "random, short, overrun and glitched frames", "", "RTL, Icarus"),
+    ("Unknown outputs after reset", ("logic_reset",), "X and Z on every input", "", "RTL, Icarus"),
+    ("Worst setup or hold slack", ("logic_slack",), "10 MHz SCLK, slow and fast Liberty, 5% derate", "ns", "routed netlist"),
+    ("Routing, antenna and DRC violations", ("logic_violations",), "stock flow on sky130hd", "", "routed layout"),
 )
 
 

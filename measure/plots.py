@@ -10,7 +10,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from measure.chop import PERIOD, chop_figures, read_run  # noqa: E402
-from measure.deck import run_main  # noqa: E402
+from measure.dac import CODES, read_record, word_of  # noqa: E402
+from measure.deck import deck_params, run_main  # noqa: E402
 from measure.noise import FOLDING, input_noise  # noqa: E402
 from measure.results import worst_ripple_sample  # noqa: E402
 from measure.waveform import MeasureError, period_series, read_table  # noqa: E402
@@ -51,6 +52,7 @@ def plot_settling(spec_dir, sample, path):
 
 def plot_noise(spec_dir, path):
     frequency, total, thermal = input_noise(os.path.join(spec_dir, "noise", "tt_temp_125", "noise_spectrum.txt"))
+    total, thermal = np.array(total), np.array(thermal)
     figure, axis = plt.subplots(figsize=(6, 3))
     axis.loglog(frequency, total * 1e9, label="choppers held, flicker included")
     axis.loglog(frequency, thermal * 1e9, label="thermal part")
@@ -82,6 +84,44 @@ def plot_loop_gain(spec_dir, path):
     figure.savefig(path, dpi=80)
 
 
+def plot_dac(spec_dir, path):
+    supply, record = read_record(os.path.join(spec_dir, "dac", "tt", "dac.txt"))
+    figure, axis = plt.subplots(figsize=(6, 3))
+    codes = np.arange(-(CODES - 1), CODES)
+    for gain in range(4):
+        words = [word_of(abs(code), gain, int(code < 0)) for code in codes]
+        # sign 0 gives a positive v(fbp) - v(fbn), which cancels a positive imbalance
+        axis.plot(codes, [record[word] * 1e3 for word in words], label=f"dac_gain {gain}")
+    axis.set_xlabel("code, negative with dac_sign 1")
+    axis.set_ylabel("correction at the input (mV)")
+    axis.set_title(f"Offset DAC transfer at tt, {supply:g} V (schematic)")
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+
+
+def plot_ripple_loop(spec_dir, sample, path):
+    """Output referred to the input over three chopping periods, ripple loop held (model bench) and running (chop bench)."""
+    figure, axis = plt.subplots(figsize=(6, 3))
+    # the model bench runs the chop deck cut short with rrl_en low, as ripple.sp
+    for bench, deck, label in (("model", "ripple.sp", "rrl_en low"), ("chop", "run.sp", "rrl_en high")):
+        folder = os.path.join(spec_dir, bench, sample)
+        table = read_table(os.path.join(folder, "chop.txt"), ["vod", "vid"])
+        schedule = deck_params(os.path.join(folder, deck), ["t_final", "t_step", "t_gain", "t_stop"])
+        time, vod = table["scale"], table["vod"]
+        gain = 10 ** (chop_figures(time, vod, table["vid"], schedule)["gain_db"] / 20)
+        start = schedule["t_final"]
+        inside = (time >= start) & (time <= start + 3 * PERIOD)
+        referred = vod[inside] / gain
+        axis.plot((time[inside] - start) * 1e6, (referred - referred.mean()) * 1e6, label=label)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("output / gain, mean removed (uV)")
+    axis.set_title(f"Ripple loop held and running, {sample.replace('_', ' ')} (extracted Gm1, Gm2)", fontsize=10)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+
+
 def main(argv):
     if len(argv) != 2:
         raise MeasureError("usage: python3 -m measure.plots SPEC_DIR OUT_DIR")
@@ -92,6 +132,8 @@ def main(argv):
     plot_settling(spec_dir, sample, os.path.join(out_dir, f"settling_{sample}.png"))
     plot_noise(spec_dir, os.path.join(out_dir, "noise_tt.png"))
     plot_loop_gain(spec_dir, os.path.join(out_dir, "loop_gain_tt.png"))
+    plot_dac(spec_dir, os.path.join(out_dir, "dac_tt.png"))
+    plot_ripple_loop(spec_dir, "tt_sample_1", os.path.join(out_dir, "ripple_loop_tt_sample_1.png"))
 
 
 if __name__ == "__main__":

@@ -2,7 +2,7 @@
 
 Novrip is a chopper-stabilized current-feedback instrumentation amplifier for a 5 kOhm pressure bridge, built from SKY130 1.8 V devices. It amplifies the bridge by 100 (40 dB) from a 1.6 to 2.0 V supply and keeps its residual input offset in the low microvolts from −40 to 125 C without trim. An AC-coupled ripple reduction loop nulls the input stage's offset current, so the chopping ripple never reaches the output, and a push-pull DAC in the feedback network can cancel the bridge's own imbalance.
 
-The whole amplifier exists as hand-written transistor netlists and does its job in ngspice at every corner. The input transconductor (input chopper, LVT pair, tail and dummies) is drawn in common-centroid, and every whole-circuit bench simulates its extracted netlist as Gm1 and Gm2. The configuration logic and the Python model are still to come (see Status).
+The whole amplifier exists as hand-written transistor netlists and does its job in ngspice at every corner. The input transconductor (input chopper, LVT pair, tail and dummies) is drawn in common-centroid, and every whole-circuit bench simulates its extracted netlist as Gm1 and Gm2. A small SPI register, novrip_control, sets the ripple loop and the DAC, and runs inside the whole-circuit function bench in ngspice through d_cosim. A Python model predicts gain, offset, ripple and noise from the circuit's own simulated parameters. The datasheet is in `doc/datasheet.md`.
 
 ## How it works
 
@@ -27,7 +27,7 @@ The common-mode feedback senses the midpoint cm of the feedback network and sets
 
 ## Results
 
-The figures come from the whole run `signoff run signoff/novrip.toml` of commit c19490d, made by `.ci/run` on a clean clone with an empty HOME, which CI repeats on every landing with the same seeds. In every whole-circuit bench Gm1 and Gm2 are the extracted transconductor, and every other block is the schematic. signoff marks such a run "schematic" because most of its blocks are, and the run's own netlist (cells.spice in each run folder) shows the extracted cell. Each cell of the table is the worst value at that corner: over 6 fixed-seed mismatch samples for the chop rows and the function at ss_hot_low, and at 125 C at every corner for noise. The table is made by `python3 -m measure.results signoff/novrip.toml build/signoff/novrip/spec/values.csv` after that run.
+The figures come from the whole run `signoff run signoff/novrip.toml` of commit 7588a69, made by `.ci/run` on a clean clone with an empty HOME, which CI repeats on every landing with the same seeds. That run ended SIGNOFF PASS for both configurations. In every whole-circuit bench Gm1 and Gm2 are the extracted transconductor, and every other block is the schematic. signoff marks such a run "schematic" because most of its blocks are, and the run's own netlist (cells.spice in each run folder) shows the extracted cell. The logic rows come from the RTL in Icarus and from the routed netlist, which signoff marks "configured". Each cell of the table is the worst value at that corner: over 6 fixed-seed mismatch samples for the chop rows and the function at ss_hot_low, over 3 for the model rows, and at 125 C at every corner for noise. The table is made by `python3 -m measure.results signoff/novrip.toml build/signoff/novrip/spec/values.csv` after that run.
 
 | Row | Limit | tt | slow_cold | fast_hot | ss_hot_low | ff_cold_high | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -40,20 +40,20 @@ The figures come from the whole run `signoff run signoff/novrip.toml` of commit 
 | supply_current | at most 300 uA | 189.4 | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | schematic |
 | psrr (stretch) | at least 90 dB | 144.7 | 143.9 | 137.3 | 162.8 | 157.1 | schematic |
 | offset_5uv (stretch) | at most 5 uV | 1.92 | 2.319 | 2.222 | not a corner of the row | not a corner of the row | schematic |
-| function_typical | at most 5 % | 0.2805 | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | schematic |
-| function | at most 5 % | 0.2805 | 0.3791 | 0.2707 | 0.6606 | 0.3151 | schematic |
+| function_typical | at most 5 % | 0.3301 | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | schematic |
+| function | at most 5 % | 0.3301 | 0.3969 | 0.409 | 0.7076 | 0.3483 | schematic |
 | local_loops | at least 45 deg | 55.69 | 54.53 | 53.35 | 52.56 | 55.85 | schematic |
 | startup | at most 100 us | 60 | 87.1 | 60 | 60 | 60 | schematic |
-| model_ripple | at most 20 % | not run | not run | not run | not a corner of the row | not a corner of the row | not run |
-| logic_bench | at most 0 | not run | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | not run |
-| logic_reset | at most 0 | not run | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | not run |
-| logic_slack | at least 0 ns | not run | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | not run |
-| logic_violations | at most 0 | not run | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | not run |
+| model_ripple | at most 20 % | 1.214 | 7.207 | 1.03 | not a corner of the row | not a corner of the row | schematic |
+| logic_bench | at most 0 | 0 | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | configured |
+| logic_reset | at most 0 | 0 | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | configured |
+| logic_slack | at least 0 ns | 0.1035 | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | configured |
+| logic_violations | at most 0 | 0 | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | configured |
 | gain_fast_hot_low | 39.7 to 40.3 dB | not a corner of the row | not a corner of the row | 39.87 | not a corner of the row | not a corner of the row | schematic |
 | offset_fast_hot_low | at most 15 uV | not a corner of the row | not a corner of the row | 4.328 | not a corner of the row | not a corner of the row | schematic |
 | ripple_fast_hot_low | at most 10 uV | not a corner of the row | not a corner of the row | 3.695 | not a corner of the row | not a corner of the row | schematic |
 | gain_ss_hot_low | 39.7 to 40.3 dB | not a corner of the row | not a corner of the row | not a corner of the row | 39.86 | not a corner of the row | schematic |
-| function_ss_hot_low | at most 5 % | not a corner of the row | not a corner of the row | not a corner of the row | 1.78 | not a corner of the row | schematic |
+| function_ss_hot_low | at most 5 % | not a corner of the row | not a corner of the row | not a corner of the row | 1.915 | not a corner of the row | schematic |
 | output_common_mode | -15 to 15 mV | -4.025 | 2.526 | -6.532 | -2.28 | not a corner of the row | schematic |
 | output_common_mode_fast_hot_low | -15 to 15 mV | not a corner of the row | not a corner of the row | -3.759 | not a corner of the row | not a corner of the row | schematic |
 | local_loops_fast_hot_low | at least 45 deg | not a corner of the row | not a corner of the row | 53.09 | not a corner of the row | not a corner of the row | schematic |
@@ -63,17 +63,24 @@ The figures come from the whole run `signoff run signoff/novrip.toml` of commit 
 | integrator_gain_fast_hot_low | at least 72 dB | not a corner of the row | not a corner of the row | 73.82 | not a corner of the row | not a corner of the row | schematic |
 | bias_ok_release | at least 90 % | 97.98 | 95.23 | 98.41 | 98.57 | 97.42 | schematic |
 | dac_logic | at most 0 legs | 0 | 0 | 0 | 0 | 0 | schematic |
+| model_gain | 39.7 to 40.3 dB | 39.89 | 39.86 | 39.91 | not a corner of the row | not a corner of the row | schematic |
+| function_common_mode | -15 to 15 mV | -2.469 | 0.2967 | -5.078 | -0.7381 | -4.226 | schematic |
+| function_dac_word | 3576 to 3576 | 3576 | 3576 | 3576 | 3576 | 3576 | schematic |
+| dac_zero | at most 2 uV | 0.1627 | 0.129 | 0.3115 | 0.1845 | 0.04335 | schematic |
+| dac_monotonic | at most 0 steps | 0 | 0 | 0 | 0 | 0 | schematic |
+| dac_full_scale | -2 to 2 % | -0.1176 | -0.09258 | -0.1774 | -0.2036 | -0.0703 | schematic |
 
-The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, −40 C, high R and C) and fast_hot (ff, 2.0 V, 125 C, low R and C), with two crossings of the ranges kept as corners of our own: ss_hot_low (ss, 1.6 V, 125 C, low R and C) and ff_cold_high (ff, 2.0 V, −40 C, high R and C). The rows named fast_hot_low run at fast_hot with the supply at 1.6 V, and the gap rows with the chopping phases 200 ns apart instead of 50 ns. The noise figure is an estimate: 1.2 times the thermal floor at 1 kHz of .noise with the choppers held, taken from the devices' thermal terms, because ngspice has no periodic noise analysis and its devices are silent in transients. The model and logic rows have no bench yet.
+The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, −40 C, high R and C) and fast_hot (ff, 2.0 V, 125 C, low R and C), with two crossings of the ranges kept as corners of our own: ss_hot_low (ss, 1.6 V, 125 C, low R and C) and ff_cold_high (ff, 2.0 V, −40 C, high R and C). The rows named fast_hot_low run at fast_hot with the supply at 1.6 V, and the gap rows with the chopping phases 200 ns apart instead of 50 ns. The noise figure is an estimate: 1.2 times the thermal floor at 1 kHz of .noise with the choppers held, taken from the devices' thermal terms, because ngspice has no periodic noise analysis and its devices are silent in transients.
 
-Every binding row that has a transistor bench is met at every corner over the six seeds, with the extracted transconductor. The thinnest margins are the noise at slow_cold, 125 C (41.4 nV/rtHz against 45), the start-up at slow_cold on the 1 us ramp (87.1 us against 100), the settling at slow_cold (0.74 ms against 1) and the local loops at ss_hot_low (52.6 degrees against 45). The long mismatch sweep, 30 seeds at tt and 10 at each of slow_cold and fast_hot, met every row it judges at every seed, with at most 2.32 uV of offset and 4.52 uV of ripple; it and the other runs outside CI are in the Recorded runs document under `doc/`.
+Every row is met at every corner over its seeds. The thinnest margins are the noise at slow_cold, 125 C (41.4 nV/rtHz against 45), the start-up at slow_cold on the 1 us ramp (87.1 us against 100), the settling at slow_cold (0.74 ms against 1), the local loops at ss_hot_low (52.6 degrees against 45) and the routed logic's hold slack at the fast corner (0.10 ns). The function rows now run with the configuration logic writing the DAC's word over SPI in d_cosim and the DAC cancelling +10 mV of bridge imbalance, which moved the function error at tt from 0.28% to 0.33%. The model matches the transistors' ripple with the ripple loop held within 7.2% (slow_cold, sample 3) against 20%. The three planted faults of this configuration are caught: a falling-edge receive register by logic_bench (40,630 failures), a tenfold output load by supply_current (556 uA) and a ninth R1 unit by the model's gain (40.77 to 40.92 dB). The long mismatch sweep, 30 seeds at tt and 10 at each of slow_cold and fast_hot, met every row it judges at every seed, with at most 2.32 uV of offset and 4.52 uV of ripple; it and the other runs outside CI are in the Recorded runs document under `doc/`.
 
-The transconductor alone passes its own sign-off, `signoff run signoff/transconductor.toml`: DRC clean in KLayout's and Magic's rules, LVS matched, and the noise row on the extracted netlist at 29.6 (tt), 32.5 (slow_cold) and 26.6 nV/rtHz (fast_hot) at 125 C, against 45 (the clean-clone CI run of c19490d).
+The transconductor alone passes its own sign-off, `signoff run signoff/transconductor.toml`: DRC clean in KLayout's and Magic's rules, LVS matched, its layout fault caught, and the noise row on the extracted netlist at 26.6 to 32.5 nV/rtHz at 125 C, against 45 (the same CI run).
+
+The datasheet, `doc/datasheet.md`, gives the electrical characteristics as min, typical and max over these corners and seeds, with the plots drawn from this run by `make plots`.
 
 ![Full-scale 1 kHz signal at tt](doc/plots/function_tt.png)
-![Offset and ripple settling after power-up at fast_hot, sample 6](doc/plots/settling_fast_hot_sample_6.png)
 
-The two plots come from the same run, through `make plots` (`measure/plots.py`), with the extracted transconductor although their titles say schematic. The first is the function bench at tt: the output against 100 times the bridge signal, with 0.28% of RMS error after the best-fit delay of 5.1 us. The second is the chop bench's sample with the largest ripple at fast_hot, sample 6: offset and ripple referred to the input, averaged over each chopping period, after power-up. The offset settles to 1.07 uV within 0.2 ms. The ripple dips to about 0.5 uV near 0.38 ms, as the ripple loop's correction passes the value that nulls it, and then rises to its final 4.2 uV; the chop bench reads 0.52 ms of settling for this sample.
+The function bench at tt: the output against 100 times the bridge signal. Before the SPI frame at 120 us the +10 mV imbalance drives the output to its limit. After it the DAC cancels the imbalance, and from 0.5 ms the output follows the full-scale signal with 0.33% of RMS error after the best-fit delay of 5.2 us.
 
 Runs that are too long or too special for CI, such as the design review's cases, the crossings and the gap charge, are kept in the Recorded runs document under `doc/`.
 
@@ -110,17 +117,17 @@ The pair is drawn in two rows, D A B B A D over D B A A B D, with dummies at bot
 
 ## Running it
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45, Magic, the SKY130 kit (sky130A) under `$PDK_ROOT`, GNU make and Debian's Python 3 with python3-venv, python3-numpy and python3-pytest. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice 45 with its d_cosim library for Icarus, Icarus Verilog 13, Magic, OpenROAD and Yosys with the OpenROAD flow scripts under `$FLOW_HOME`, the SKY130 kit (sky130A) under `$PDK_ROOT`, GNU make and Debian's Python 3 with python3-venv, python3-numpy and python3-pytest. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 - `make main` runs the main job: the whole circuit at tt, printing the function and chop figures.
 - `make test` runs the tests as CI does: it builds a Python environment under `build/venv` on top of Debian's packages, runs the measurement tests, draws the transconductor into `build/layout`, then runs `signoff run` on every configuration in `signoff/`. `.ci/run` installs the Debian packages and calls it.
 
-While designing, `make sim BENCH=chop CORNER=tt` (or `signoff sim signoff/novrip.toml chop --corner tt`) runs one bench at one corner. `make layout` draws the transconductor and `make layout-plot` renders its picture. Runs too long or too special for CI have targets of their own, and their results are kept in the Recorded runs document under `doc/`: `make recorded` (the design review's cases), `make crossings` (each block's shortest bench at the crossings of the ranges), `make sweep` (the chop bench over 30 seeds at tt and 10 at each of slow_cold and fast_hot), `make drift` (10 ms at fast_hot) and `make psrr_floor` (the PSRR bench at ten times tighter reltol).
+While designing, `make sim BENCH=chop CORNER=tt` (or `signoff sim signoff/novrip.toml chop --corner tt`) runs one bench at one corner. `make layout` draws the transconductor and `make layout-plot` renders its picture. Runs too long or too special for CI have targets of their own, and their results are kept in the Recorded runs document under `doc/`: `make recorded` (the design review's cases), `make crossings` (each block's shortest bench at the crossings of the ranges), `make sweep` (the chop bench over 30 seeds at tt and 10 at each of slow_cold and fast_hot), `make drift` (10 ms at fast_hot) and `make psrr_floor` (the PSRR bench at ten times tighter reltol). `make logic` runs the configuration logic's bench, reset test and flow alone, and `make plots` redraws the datasheet's plots from the last whole signoff run.
 
 The Python model in `model/` computes gain error, offset, ripple and noise from parameters that its bench (`signoff sim signoff/novrip.toml model`) takes from the whole circuit at the run's corner and seed, with the choppers held. The same bench compares the model's ripple with the transistors' while the ripple loop is held, where the ripple is hundreds of microvolts. `make model_spread` draws the offset and ripple of 1000 seeds at each corner from the spreads of 10 model runs there, and `make model_dac` prints the offset DAC's transfer over every word by its design equations.
 
-Benches are plain ngspice decks in `benches/`. They drive the real bridge (four 5 kOhm resistors from their own source), clocks with 5 ns edges and a 50 ns gap through 1 kOhm, and the 100 kOhm and 10 pF load with 2 pF a side. One bench holds the offset DAC alone: `benches/dac_logic.sp` steps through all 1024 input words (six code bits, sign, two gain bits, enable) and `measure/dac_logic.py` counts the ladder legs that sit more than 10% of vdd from the level the word asks for; its row, dac_logic, is one of our own at all five corners. Whatever is computed outside ngspice (period averages, the chopping-tone amplitude, settling, the delay-removed function error, the noise floor, phase margins, the start-up operating point) is in `measure/`, with its tests in `tests/`.
+Benches are plain ngspice decks in `benches/`. They drive the real bridge (four 5 kOhm resistors from their own source), clocks with 5 ns edges and a 50 ns gap through 1 kOhm, and the 100 kOhm and 10 pF load with 2 pF a side. One bench holds the offset DAC alone: `benches/dac_logic.sp` steps through all 1024 input words (six code bits, sign, two gain bits, enable) and `measure/dac_logic.py` counts the ladder legs that sit more than 10% of vdd from the level the word asks for; its row, dac_logic, is one of our own at all five corners. The function bench (`benches/fn.sp`) runs novrip_control in ngspice's d_cosim with Icarus: after power-up it writes one SPI frame at 10 MHz that sets the DAC to cancel a +10 mV bridge imbalance, ratiometric with the supply, and then applies the full-scale 1 kHz signal on top. The DAC bench (`benches/dac.sp`) holds the outputs at vdd/2 and reads the DAC's correction at Gm2's inputs over every word. Whatever is computed outside ngspice (period averages, the chopping-tone amplitude, settling, the delay-removed function error, the noise floor, phase margins, the start-up operating point) is in `measure/`, with its tests in `tests/`.
 
 ## Status
 
-Every binding row on transistors is met at tt, slow_cold and fast_hot over the six seeds, with the extracted transconductor. These parts are not built or not run yet and stand in `signoff/pending`: the Python model and its model_ripple row, the configuration logic novrip_control with its bench, reset test and flow, and the planted model and logic faults. The long mismatch sweep (`make sweep`) met every row it judges at every one of its 50 samples; its record is in the Recorded runs document. The Design review document keeps the review's findings, and Design failures the failures met while designing, both under `doc/`.
+Every part of the specification is built: the whole amplifier on transistors with its drawn core, the configuration logic with its bench, reset test and flow, the Python model with its bench, and the planted faults in circuits, layout and logic. The clean-clone CI run of commit 7588a69 ended SIGNOFF PASS for both configurations, with every row met. The pending list holds two items of our own: the model's settling estimate, which does not follow the ripple loop's slow tail, and the integrator bench, which cannot read the integrator's gain when mismatch is drawn. The long mismatch sweep (`make sweep`) met every row it judges at every one of its 50 samples; its record is in the Recorded runs document. The Design review document keeps the review's findings, and Design failures the failures met while designing, both under `doc/`.

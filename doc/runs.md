@@ -104,7 +104,7 @@ The −41 uV was therefore the two transconductors' unequal gain on that netlist
 
 ### Function bench with the logic setting the DAC
 
-The function bench writes the DAC's word over SPI in d_cosim and cancels +10 mV (code 63, sign 0) in CI. The opposite imbalance was run once by hand, `signoff sim signoff/novrip.toml fn --corner tt --samples 0 --at offset_mv=-10` (working tree of 2026-12-22, netlist of commit 47aa7f1, extracted transconductor, 2.8 min). The frame then sets the sign bit (word 4088), and the function error is 0.330% with the output common mode 2.47 mV under vdd/2, the same as for +10 mV to the last printed digit because the nominal draw is symmetric. The function_dac_word row expects the +10 mV word, so it reads as missed on that run by design. No row runs −10 mV in CI, because the DAC bench holds both signs at every corner.
+The function bench writes the DAC's word over SPI in d_cosim and cancels +10 mV (code 63, sign 0) in CI. The opposite imbalance was run once by hand, `signoff sim signoff/novrip.toml fn --corner tt --samples 0 --at offset_mv=-10` (working tree of 2026-12-22, netlist of commit 47aa7f1, extracted transconductor, 2.8 min). The frame then sets the sign bit (word 4088), and the function error is 0.330% with the output common mode 2.47 mV under vdd/2, the same as for +10 mV to the last printed digit because the nominal draw is symmetric. The function_dac_word row expects the +10 mV word, so it reads as missed on that run by design.
 
 ## DR9: summing nodes started 0.3 V off
 
@@ -257,6 +257,8 @@ The DAC logic bench (`signoff sim signoff/novrip.toml dac_logic --corner C --sam
 
 ## CI time
 
+`.ci/run` on a clean clone of commit 7588a69 (an empty HOME, CI=true, no standard input, a read-only copy of the shared folder beside it) passed in 37 min 10 s of wall time and 246 min of CPU on this machine's 8 cores: 275 measurement tests and one expected failure, `signoff run signoff/novrip.toml` (SIGNOFF PASS, 36 rows and 3 planted faults) and `signoff run signoff/transconductor.toml` (SIGNOFF PASS). That is 7 minutes past the 30 minutes that CI aims at and 46 minutes past the plan's 200 CPU minutes. Against the run of c19490d below, the function runs cost about 60% more each with the DAC acting (11 runs), and the model bench (9 runs and 9 more for its fault), the DAC bench (5 runs) and the logic's bench and flow are new. On a 2-core machine it would take about two hours, an estimate from the CPU time that was not run.
+
 `.ci/run` on a clean clone of commit c19490d (an empty HOME, CI=true, no standard input, a read-only copy of the shared folder beside it) passed in 25 min 33 s of wall time and 183 min of CPU on this machine's 8 cores: 142 measurement tests, `signoff run signoff/novrip.toml` (SIGNOFF OPEN, with every failure in the pending list) and `signoff run signoff/transconductor.toml` (SIGNOFF PASS). A chop run at tt took 6.3 min on commit 4b25baa, against 13.9 min before the DAC's logic was changed (see Simulation cost of the DAC logic). On a 2-core machine it would take about 95 minutes, an estimate from the CPU time that was not run. The same run on commit 86a3af3, the commit before, took 26 min 53 s and gave the same novrip figures, but exited 2: the transconductor's noise bench read 2.99·10¹¹ nV/rtHz at slow_cold, its operating point at a rail (see Design failures, "Noise bench of the transconductor at a rail").
 
 `.ci/run` on a clean clone of commit 814a26f (an empty HOME, CI=true, no standard input, a read-only copy of the shared folder beside it) passed in 47 min 45 s of wall time and 326 min of CPU on this machine's 8 cores: 116 measurement tests, `signoff run signoff/novrip.toml` (SIGNOFF OPEN, with every failure in the pending list) and `signoff run signoff/transconductor.toml` (SIGNOFF PASS). That is past the 30 minutes that CI aims at and past the plan's 200 CPU minutes. The five corners of the function, start-up and PSRR rows, the 36 chop runs (18 of them for rows of our own) and six function runs at ss_hot_low make most of it. On a 2-core machine it would take about 165 min, over the 120 minutes that a CI run may take, an estimate from the CPU time that was not run.
@@ -322,7 +324,7 @@ At every supply and gain the signed transfer is monotonic, the two signs are exa
 | slow_cold | 39.86 to 40.02 | 40.77 to 40.92 | |
 | fast_hot | 39.91 to 40.01 | 40.82 to 40.91 | |
 
-The model figures that move are β (0.01001 to 0.00902 at tt sample 1), the gain, x (0.898 to 0.809) and with it k and the held ripple (238.3 to 219.9 uV), which the transistors follow (241.2 to 222.7 uV), so model_ripple stays met. The fault has not been run through `signoff run`'s fault check.
+The model figures that move are β (0.01001 to 0.00902 at tt sample 1), the gain, x (0.898 to 0.809) and with it k and the held ripple (238.3 to 219.9 uV), which the transistors follow (241.2 to 222.7 uV), so model_ripple stays met. In the clean-clone CI run of commit 7588a69, `signoff run`'s fault check caught it through model_gain, at 40.77 to 40.92 dB over the nine points.
 
 ## Function bench with the configuration logic
 
@@ -336,7 +338,7 @@ The function bench runs novrip_control in ngspice's d_cosim (Icarus, built by `m
 | ss_hot_low | 0.708% | 3.88 us | −0.74 mV | 0xDF8 | 148 s |
 | ff_cold_high | 0.348% | 6.96 us | −4.23 mV | 0xDF8 | 249 s |
 
-The bench at HEAD (d77ec5b, balanced bridge, DAC pins tied) read 0.280% at tt and took 150 s of CPU, against 245 s now. The first 30 us cost the same in both (4.7 s), so the extra time comes after the frame, with the DAC on and 10 mV at the input. The CPU figures are ngspice's own count, two runs at a time beside other jobs, so they spread by some tens of seconds.
+The bench at commit d77ec5b (balanced bridge, DAC pins tied) read 0.280% at tt and took 150 s of CPU, against 245 s now. The first 30 us cost the same in both (4.7 s), so the extra time comes after the frame, with the DAC on and 10 mV at the input. The CPU figures are ngspice's own count, two runs at a time beside other jobs, so they spread by some tens of seconds.
 
 The opposite imbalance (−10 mV, sign bit set, `--at offset_mv=-10`) gets no row. It would cost one more whole-circuit run in CI, and the sign is already shown at every corner by the DAC bench (both signs' full scale and monotonic steps) and by the DAC logic bench (every sign leg).
 
