@@ -18,18 +18,22 @@ from measure.waveform import MeasureError, period_series, read_table  # noqa: E4
 
 
 
+def finish(figure, axis, xlabel, ylabel, title, path, legend_size=8):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title, fontsize=10)
+    axis.legend(fontsize=legend_size)
+    figure.tight_layout()
+    figure.savefig(path, dpi=80)
+
+
 def plot_function(spec_dir, path):
     table = read_table(os.path.join(spec_dir, "fn", "tt", "fn.txt"), ["vod", "vsig"])
     time = table["scale"]
     figure, axis = plt.subplots(figsize=(6, 3))
     axis.plot(time * 1e3, table["vod"], lw=0.8, label="outp − outn")
     axis.plot(time * 1e3, 100 * table["vsig"], lw=0.8, ls="--", label="100 × bridge signal")
-    axis.set_xlabel("time (ms)")
-    axis.set_ylabel("V")
-    axis.set_title("Full-scale 1 kHz signal at tt (schematic, extracted Gm1 and Gm2)")
-    axis.legend(loc="lower left", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path, dpi=80)
+    finish(figure, axis, "time (ms)", "V", "Full-scale 1 kHz signal at tt (schematic, extracted Gm1 and Gm2)", path)
 
 
 def plot_settling(spec_dir, sample, path):
@@ -42,12 +46,7 @@ def plot_settling(spec_dir, sample, path):
     axis.semilogy(ends * 1e3, amplitudes / gain * 1e6, label="ripple")
     axis.axhline(15, color="grey", lw=0.6, ls=":", label="offset limit")
     axis.axhline(10, color="grey", lw=0.6, ls="--", label="ripple limit")
-    axis.set_xlabel("time after power-up (ms)")
-    axis.set_ylabel("input-referred (uV)")
-    axis.set_title(f"Ripple loop settling, {sample.replace('_', ' ')} (schematic, extracted Gm1 and Gm2)")
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path, dpi=80)
+    finish(figure, axis, "time after power-up (ms)", "input-referred (uV)", f"Ripple loop settling, {sample.replace('_', ' ')} (schematic, extracted Gm1 and Gm2)", path)
 
 
 def plot_noise(spec_dir, path):
@@ -58,12 +57,7 @@ def plot_noise(spec_dir, path):
     axis.loglog(frequency, thermal * 1e9, label="thermal part")
     axis.loglog(frequency, FOLDING * thermal * 1e9, ls="--", label=f"estimate, {FOLDING} × thermal")
     axis.axhline(45, color="grey", lw=0.6, ls=":", label="limit at 1 kHz")
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("input noise (nV/rtHz)")
-    axis.set_title("Input noise at tt, 125 C, .noise with extracted Gm1 and Gm2 (estimate)")
-    axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(path, dpi=80)
+    finish(figure, axis, "frequency (Hz)", "input noise (nV/rtHz)", "Input noise at tt, 125 C, .noise with extracted Gm1 and Gm2 (estimate)", path, legend_size=7)
 
 
 def plot_loop_gain(spec_dir, path):
@@ -92,12 +86,7 @@ def plot_dac(spec_dir, path):
         words = [word_of(abs(code), gain, int(code < 0)) for code in codes]
         # sign 0 gives a positive v(fbp) - v(fbn), which cancels a positive imbalance
         axis.plot(codes, [record[word] * 1e3 for word in words], label=f"dac_gain {gain}")
-    axis.set_xlabel("code, negative with dac_sign 1")
-    axis.set_ylabel("correction at the input (mV)")
-    axis.set_title(f"Offset DAC transfer at tt, {supply:g} V (schematic)")
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path, dpi=80)
+    finish(figure, axis, "code, negative with dac_sign 1", "correction at the input (mV)", f"Offset DAC transfer at tt, {supply:g} V (schematic)", path)
 
 
 def plot_ripple_loop(spec_dir, sample, path):
@@ -114,12 +103,7 @@ def plot_ripple_loop(spec_dir, sample, path):
         inside = (time >= start) & (time <= start + 3 * PERIOD)
         referred = vod[inside] / gain
         axis.plot((time[inside] - start) * 1e6, (referred - referred.mean()) * 1e6, label=label)
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("output / gain, mean removed (uV)")
-    axis.set_title(f"Ripple loop held and running, {sample.replace('_', ' ')} (extracted Gm1, Gm2)", fontsize=10)
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path, dpi=80)
+    finish(figure, axis, "time (us)", "output / gain, mean removed (uV)", f"Ripple loop held and running, {sample.replace('_', ' ')} (extracted Gm1, Gm2)", path)
 
 
 def main(argv):
