@@ -167,7 +167,7 @@ The CMFB loop at fast_hot_1v6 read 49.2 deg in phase 1 and 35.0 deg in phase 2, 
 | integrator, differential | 72.0 deg | 72.8 deg | 72.1 deg | 72.3 deg | 71.7 deg | 72.3 deg |
 | integrator, common mode | 55.7 deg | 54.6 deg | 57.9 deg | 55.8 deg | 56.1 deg | 57.6 deg |
 
-The second command of `make crossings` runs the function bench at fs, −40 C, 2.0 V with high R and C, where the folding nodes rang at 24 to 31 MHz and the run did not finish in 40 minutes before the start-up repair. It now finishes with 0.263% of error.
+The second command of `make crossings` runs the function bench at fs, −40 C, 2.0 V with high R and C, where the folding nodes rang at 24 to 31 MHz and the run did not finish in 40 minutes before the start-up repair. It finished with 0.263% of error on the netlist of commit 814a26f. With the logic writing the DAC to cancel +10 mV (`signoff sim runs/recorded.toml fn --corner fs_cold_high --samples 0`, commit 3b9d5df, 3.7 min) it reads 0.332% of error, the output common mode 5.2 mV under vdd/2 and the word 0xDF8 on the pins.
 
 The same crossings over six seeds, with the chop bench, are rows of the configuration (gain, offset, ripple and output common mode at fast_hot with vdd = 1.6 V, and gain and function at ss_hot_low). The ripple at fast_hot with vdd = 1.6 V misses on one seed and stands in the pending list.
 
