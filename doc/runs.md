@@ -257,6 +257,8 @@ The DAC logic bench (`signoff sim signoff/novrip.toml dac_logic --corner C --sam
 
 ## CI time
 
+`.ci/run` on a clean clone of commit a877be5, started the same way, passed in 29 min 49 s of wall time and 193 min of CPU, with the same results table and the same verdicts as the run of 7588a69 below. The difference of 53 CPU minutes between the two runs of the same benches is this machine's own spread, so the CI's cost is best read as 190 to 250 CPU minutes, about the plan's 200. On a 2-core machine that is 95 to 125 minutes, an estimate that was not run.
+
 `.ci/run` on a clean clone of commit 7588a69 (an empty HOME, CI=true, no standard input, a read-only copy of the shared folder beside it) passed in 37 min 10 s of wall time and 246 min of CPU on this machine's 8 cores: 275 measurement tests and one expected failure, `signoff run signoff/novrip.toml` (SIGNOFF PASS, 36 rows and 3 planted faults) and `signoff run signoff/transconductor.toml` (SIGNOFF PASS). That is 7 minutes past the 30 minutes that CI aims at and 46 minutes past the plan's 200 CPU minutes. Against the run of c19490d below, the function runs cost about 60% more each with the DAC acting (11 runs), and the model bench (9 runs and 9 more for its fault), the DAC bench (5 runs) and the logic's bench and flow are new. On a 2-core machine it would take about two hours, an estimate from the CPU time that was not run.
 
 `.ci/run` on a clean clone of commit c19490d (an empty HOME, CI=true, no standard input, a read-only copy of the shared folder beside it) passed in 25 min 33 s of wall time and 183 min of CPU on this machine's 8 cores: 142 measurement tests, `signoff run signoff/novrip.toml` (SIGNOFF OPEN, with every failure in the pending list) and `signoff run signoff/transconductor.toml` (SIGNOFF PASS). A chop run at tt took 6.3 min on commit 4b25baa, against 13.9 min before the DAC's logic was changed (see Simulation cost of the DAC logic). On a 2-core machine it would take about 95 minutes, an estimate from the CPU time that was not run. The same run on commit 86a3af3, the commit before, took 26 min 53 s and gave the same novrip figures, but exited 2: the transconductor's noise bench read 2.99·10¹¹ nV/rtHz at slow_cold, its operating point at a rail (see Design failures, "Noise bench of the transconductor at a rail").
