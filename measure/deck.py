@@ -52,6 +52,15 @@ def deck_temperature(path):
     return float(temps[-1])
 
 
+def subckt_lines(netlist, cell):
+    """The element lines of one subcircuit, comments dropped, as lists of words."""
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s(.*?)^\.ends", netlist, flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise MeasureError(f"the netlist has no subcircuit {cell}")
+    body = match.group(1).split("\n")[1:]
+    return [line.split("$", 1)[0].split() for line in body if line.split("$", 1)[0].strip()]
+
+
 def run_dir():
     """The run's folder, where the deck wrote its data."""
     folder = os.environ.get("SIGNOFF_DIR")

@@ -6,8 +6,8 @@ import os
 import re
 import sys
 
-from measure.deck import deck_temperature, print_figure, run_dir, run_main
-from measure.waveform import MeasureError, read_table
+from measure.deck import deck_temperature, print_figure, run_dir, run_main, subckt_lines
+from measure.waveform import MeasureError, read_row, read_table
 
 FOLDING = 1.2
 BOLTZMANN = 1.380649e-23
@@ -17,14 +17,6 @@ BALANCE = 0.01
 
 DEVICE_TOTAL = re.compile(r"^onoise\.m\.\S*msky130_fd_pr__\w+$")
 RESISTOR_TOTAL = re.compile(r"^onoise_r[.\w]*$")
-
-
-def read_row(path):
-    """The single row of a one-frequency wrdata file, as a name-to-value dict."""
-    table = read_table(path, min_rows=1)
-    if len(table["scale"]) != 1:
-        raise MeasureError(f"{path}: expected one header and one data row")
-    return {name: float(column[0]) for name, column in table.items() if name != "scale"}
 
 
 def is_total(name):
@@ -92,24 +84,11 @@ def gated_devices(netlist, cell, gates):
     The schematic and Magic's extraction name the devices differently (xstraight_a, x32),
     so the switches are found by their gate nets in the netlist that the run simulated.
     """
-    names = []
-    inside = False
-    found = False
-    for line in netlist.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-            found = found or inside
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword[0] in "xm" and len(words) >= 6 and "fet" in words[5]:
-            if words[2] in gates:
-                names.append(keyword)
-    if not found:
-        raise MeasureError(f"the netlist has no subcircuit {cell}")
+    names = [
+        words[0].lower()
+        for words in subckt_lines(netlist, cell)
+        if words[0][0].lower() in "xm" and len(words) >= 6 and "fet" in words[5] and words[2] in gates
+    ]
     if not names:
         raise MeasureError(f"no MOSFET of {cell} has its gate on {', '.join(gates)}")
     return names

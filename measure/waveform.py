@@ -58,6 +58,14 @@ def read_table(path, columns=None, min_rows=2):
     return table
 
 
+def read_row(path, columns=None):
+    """The single row of a one-point wrdata file, as a name-to-value dict."""
+    table = read_table(path, columns, min_rows=1)
+    if len(table["scale"]) != 1:
+        raise MeasureError(f"{path}: expected one header and one data row")
+    return {name: float(column[0]) for name, column in table.items() if name != "scale"}
+
+
 def _window(t, v, t0, t1):
     """Samples inside [t0, t1] with interpolated end points."""
     if t1 <= t0:

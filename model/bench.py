@@ -6,9 +6,9 @@ import re
 import subprocess
 
 from measure.chop import chop_figures
-from measure.deck import print_figure, run_main
+from measure.deck import print_figure, run_main, subckt_lines
 from measure.integrator import dc_gain_db
-from measure.waveform import MeasureError, read_table, tone_amplitude
+from measure.waveform import MeasureError, read_row, read_table, tone_amplitude
 from model import equations, novrip
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -85,15 +85,6 @@ def ripple_deck(chop_text, schedule=SCHEDULE):
     return replace_once(text, r"^xdut .*$", hold, "chop instance")
 
 
-def subckt_lines(netlist, cell):
-    """The element lines of one subcircuit, comments dropped, as lists of words."""
-    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s(.*?)^\.ends", netlist, flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if not match:
-        raise MeasureError(f"the netlist has no subcircuit {cell}")
-    body = match.group(1).split("\n")[1:]
-    return [line.split("$", 1)[0].split() for line in body if line.split("$", 1)[0].strip()]
-
-
 def capacitor_devices(netlist, capacitors=CAPACITORS):
     """Model and size of each listed capacitor instance, as the run's netlist gives them."""
     devices = {}
@@ -140,11 +131,6 @@ def run_ngspice(folder, name, text):
                 raise MeasureError(f"{name}.log: {line.strip()}")
 
 
-def one_row(folder, name, columns):
-    table = read_table(os.path.join(folder, name), columns, min_rows=1)
-    return {column: float(table[column][0]) for column in columns}
-
-
 def at_frequency(folder, name, columns, frequency):
     table = read_table(os.path.join(folder, name), columns, min_rows=1)
     matches = [i for i, f in enumerate(table["scale"]) if math.isclose(f, frequency, rel_tol=1e-6)]
@@ -162,7 +148,7 @@ def held_parameters(folder, temp_c):
     values = dict(capacitors, temp_c=temp_c)
     gm1, gm2, beta = [], [], []
     for phase, label in ((1, "ios_phase1"), (0, "ios_phase2")):
-        held = one_row(folder, f"held_{phase}.txt", ["vod", "vfb"])
+        held = read_row(os.path.join(folder, f"held_{phase}.txt"), ["vod", "vfb"])
         forward = at_frequency(folder, f"forward_{phase}.txt", ["forward", "ratio"], TEST_FREQUENCY)
         loop = at_frequency(folder, f"loop_{phase}.txt", ["loop"], TEST_FREQUENCY)
         # Above the Miller stage's own pole its transimpedance is 1/(s*Cm).
@@ -176,7 +162,7 @@ def held_parameters(folder, temp_c):
     values["gm1"] = sum(gm1) / 2
     values["gm2"] = sum(gm2) / 2
     values["beta"] = sum(beta) / 2
-    offset = one_row(folder, "integrator_offset.txt", ["summing", "integrated"])
+    offset = read_row(os.path.join(folder, "integrator_offset.txt"), ["summing", "integrated"])
     # The servo holds the summing nodes at minus the integrator's offset.
     values["vos_int"] = -offset["summing"]
     nulling = at_frequency(folder, "nulling.txt", ["transfer"], TEST_FREQUENCY)
