@@ -126,6 +126,8 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 
 **Clock tree on the clear net.** cs_n reaches the reset pins of the counter and shift register through the frame clear gate, and the flow's clock tree builder took those pins for sinks of cs_n. It balanced them against the word register with 272 delay buffers, and detailed placement then failed (DPL-0036). The builder now skips the clear net (`flow/pre_cts.tcl`), and the clear is timed as data, with recovery, removal and its race against the commit.
 
+**Slow pin drivers in the function bench.** The logic's outputs first reached the DAC's pins as the clocks do, a 0 to 1 source times v(vdd) through 1 kOhm. With eleven such pins in d_cosim's bench, ngspice needed about 25 times the Newton iterations over the first 30 us (107,000 against 4,100). Each pin is now switched to either rail of the ramping supply through 1 kOhm.
+
 ## Model
 
 **Integrator gain read under mismatch.** The model bench first took the integrator's gain from the integrator bench's deck at the run's seed and read 54 dB instead of 85. With mismatch (`signoff sim signoff/novrip.toml integrator --corner tt --samples 2`) that deck reads 49 to 54 dB, because its 1 TOhm servo cannot hold the amplifier against the 22 to 35 MOhm pseudo-resistors at its own inputs, so the integrator's offset drives its outputs off their working point. The integrator_gain row runs without mismatch and is not affected. The model bench now reads the gain, the offset and Gm5 in the whole circuit, with buffers sensing the integrator's outputs and 1 kOhm driving its summing nodes.
