@@ -4,6 +4,9 @@ export PIP_ROOT_USER_ACTION := ignore
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
+# what every simulating target builds first: the drawn transconductor and the logic for d_cosim
+SIM_INPUTS := setup layout rtl
+
 # Python environment under build/, on top of the system's packages
 # Debian's own python3 refuses pip, so the packages come from apt (python3-numpy, python3-pytest)
 # where they are installed, and pip fills in only what is missing. The bench scripts run
@@ -35,13 +38,13 @@ pytest: setup
 	esac
 
 # every configuration, whole
-signoff: layout rtl
+signoff: $(SIM_INPUTS)
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config -v || exit 1; done
 
 test: pytest signoff
 
 # the whole circuit at the typical corner: function and chop figures
-main: setup rtl
+main: $(SIM_INPUTS)
 	signoff sim signoff/novrip.toml fn --corner tt --samples 0
 	signoff sim signoff/novrip.toml chop --corner tt --samples 0
 
@@ -54,7 +57,7 @@ build/rtl/novrip_control.vvp: rtl/novrip_control.sv
 	iverilog -g2012 -o $@ $<
 
 # one bench at one corner while designing: make sim BENCH=chop CORNER=tt
-sim:
+sim: $(SIM_INPUTS)
 	signoff sim signoff/novrip.toml $(BENCH) --corner $(CORNER) --samples 0
 
 clean:
@@ -62,7 +65,7 @@ clean:
 
 # recorded runs of the design review's cases, outside CI; their figures go in doc/runs.md
 RUN_COPY := build/runs/integrator_offset
-recorded: setup layout
+recorded: $(SIM_INPUTS)
 	signoff sim -j 4 runs/recorded.toml gap_charge --corner tt,fast_hot --samples 10 --out build/runs/gap_charge
 	signoff sim -j 4 runs/recorded.toml chop_rail chop_sum_high chop_sum_low dac_cancel --corner tt --samples 0
 	signoff sim -j 4 runs/recorded.toml chop_rail chop_sum_high chop_sum_low --corner tt --samples 2 --out build/runs/seeded
@@ -74,25 +77,25 @@ recorded: setup layout
 	cd $(RUN_COPY) && signoff sim signoff/novrip.toml chop --corner tt --samples 0
 
 # each block's shortest bench at the crossings of the ranges, and the function at fs, cold, 2.0 V
-crossings: setup layout
+crossings: $(SIM_INPUTS)
 	-signoff sim -j 4 runs/recorded.toml stab loops noise supply --corner ss_hot_low,ff_cold_high,slow_cold_2v0,fast_hot_1v6 --samples 0 --out build/runs/crossings
 	signoff sim runs/recorded.toml fn --corner fs_cold_high --samples 0 --out build/runs/fs_cold_high
 
 # the PSRR bench's numerical floor: the same run at ten times tighter reltol
-psrr_floor: setup
+psrr_floor: $(SIM_INPUTS)
 	signoff sim signoff/novrip.toml psrr --corner $(CORNER) --samples 0 --out build/runs/psrr
 	signoff sim signoff/novrip.toml psrr --corner $(CORNER) --samples 0 -D reltol=1e-5 --out build/runs/psrr_tight
 	$(PYTHON) -m measure.psrr compare build/runs/psrr/spec/psrr/$(CORNER) build/runs/psrr_tight/spec/psrr/$(CORNER)
 
 # offset in each millisecond of a 10 ms run at fast_hot, outside CI (about five chop runs long)
-drift: setup
+drift: $(SIM_INPUTS)
 	signoff sim runs/recorded.toml drift --corner fast_hot --samples 0 --out build/runs/drift
 
 # mismatch sweep of the chop bench: make sweep SWEEP="tt:2" for a short one
 SWEEP ?= tt:30 slow_cold:10 fast_hot:10
 SWEEP_DIR ?= build/sweep
 JOBS ?= 4
-sweep: setup
+sweep: $(SIM_INPUTS)
 	@status=0; \
 	for point in $(SWEEP); do \
 	  corner=$${point%%:*}; samples=$${point##*:}; \
@@ -136,7 +139,7 @@ logic: setup
 # bench runs at each corner, and the offset DAC's transfer over every word by its equations
 .PHONY: model_spread model_dac
 MODEL_SPREAD_DIR ?= build/runs/model_spread
-model_spread: setup layout
+model_spread: $(SIM_INPUTS)
 	for corner in tt slow_cold fast_hot; do \
 	  signoff sim signoff/novrip.toml model --corner $$corner --samples 10 -j 2 --out $(MODEL_SPREAD_DIR)/$$corner || exit 1; \
 	done
