@@ -4,15 +4,19 @@ import argparse
 import statistics
 
 from measure.deck import run_main
-from measure.results import read_limits, read_values
+from measure.results import read_limits, read_values, run_source
 from measure.waveform import MeasureError
 
 BEGIN = "<!-- characteristics: begin -->"
 END = "<!-- characteristics: end -->"
 
-WHOLE = "schematic, extracted Gm1 and Gm2"
+# What each entry's runs must be. The From column itself is read off the runs: a circuit or
+# model run names the cells it simulated as extracted, a logic run is the configured netlist.
+WHOLE = "circuit"
+MODEL = "model"
+LOGIC = {"RTL, Icarus", "routed netlist", "routed layout"}
 
-# parameter, rows whose values it gathers, conditions, unit, where the figure comes from
+# parameter, rows whose values it gathers, conditions, unit, kind of run
 ENTRIES = (
     ("Closed-loop gain", ("gain", "gain_fast_hot_low", "gain_ss_hot_low"), "three corners and two crossings, 6 seeds each", "dB", WHOLE),
     ("Residual input offset, magnitude", ("offset", "offset_fast_hot_low"), "three corners and fast_hot at 1.6 V, 6 seeds each, no trim", "uV", WHOLE),
@@ -27,11 +31,12 @@ ENTRIES = (
     ("Start-up time", ("startup",), "1 us and 1 ms supply ramps", "us", WHOLE),
     ("PSRR at DC", ("psrr",), "100 mV supply step", "dB", WHOLE),
     ("Output common mode, DAC at code 63", ("function_common_mode",), "function bench", "mV", WHOLE),
-    ("DAC correction at code 0 or disabled", ("dac_zero",), "every gain and sign", "uV", "schematic"),
-    ("DAC full-scale error", ("dac_full_scale",), "code 63, every gain and sign", "%", "schematic"),
-    ("DAC steps against the code's direction", ("dac_monotonic",), "every code, gain and sign", "steps", "schematic"),
-    ("Model against transistors, held ripple", ("model_ripple",), "rrl_en low, 3 seeds", "%", "model and schematic"),
-    ("Closed-loop gain by the model", ("model_gain",), "3 seeds", "dB", "model"),
+    ("DAC correction at code 0 or disabled", ("dac_zero",), "every gain and sign", "uV", WHOLE),
+    ("DAC full-scale error", ("dac_full_scale",), "code 63, every gain and sign", "%", WHOLE),
+    ("DAC steps against the code's direction", ("dac_monotonic",), "every code, gain and sign", "steps", WHOLE),
+    ("Model against transistors, held ripple", ("model_ripple",), "rrl_en low, 3 seeds", "%", MODEL),
+    ("Model against transistors, running ripple", ("model_ripple_running",), "ripple loop on, 3 seeds", "%", MODEL),
+    ("Closed-loop gain by the model", ("model_gain",), "3 seeds", "dB", MODEL),
     ("Logic bench failures", ("logic_bench",), "random, short, overrun and glitched frames", "", "RTL, Icarus"),
     ("Unknown outputs after reset", ("logic_reset",), "X and Z on every input", "", "RTL, Icarus"),
     ("Worst setup or hold slack", ("logic_slack",), "10 MHz SCLK, slow and fast Liberty, 5% derate", "ns", "routed netlist"),
@@ -41,7 +46,7 @@ ENTRIES = (
 
 def typical(values):
     """The mean of the tt values; None where the row has none at tt."""
-    at_tt = [value for corner, value, _ in values if corner == "tt"]
+    at_tt = [value for corner, value, *_ in values if corner == "tt"]
     return statistics.fmean(at_tt) if at_tt else None
 
 
@@ -60,23 +65,39 @@ def limit_text(specs):
     return f"≥ {low:g}" if low is not None else f"≤ {high:g}"
 
 
-def characteristics(limits, values, entries=ENTRIES):
+def entry_source(kind, rows, limits, values, source):
+    """The From column of one entry, refused where a run is not of the entry's kind."""
+    found = {source(limits[row], values.get(row, [])) for row in rows if values.get(row)}
+    if len(found) != 1:
+        raise MeasureError(f"rows {', '.join(rows)} come from different netlists {sorted(found)}")
+    text = found.pop()
+    if kind in LOGIC:
+        if text != "configured":
+            raise MeasureError(f"rows {', '.join(rows)}: a {kind} entry from a {text} run")
+        return kind
+    if text == "configured" or text.startswith("model") != (kind == MODEL):
+        raise MeasureError(f"rows {', '.join(rows)}: a {kind} entry from a {text} run")
+    return text
+
+
+def characteristics(limits, values, source, entries=ENTRIES):
     lines = [
         "| Parameter | Conditions | Min | Typ | Max | Unit | Limit | From |",
         "|---|---|---|---|---|---|---|---|",
     ]
-    for parameter, rows, conditions, unit, source in entries:
+    for parameter, rows, conditions, unit, kind in entries:
         missing = [row for row in rows if row not in limits]
         if missing:
             raise MeasureError(f"{parameter}: no row {', '.join(missing)} in the configuration")
         gathered = [record for row in rows for record in values.get(row, [])]
         if not gathered:
             raise MeasureError(f"{parameter}: the run has no values of {', '.join(rows)}")
-        numbers = [value for _, value, _ in gathered]
+        numbers = [value for _, value, *_ in gathered]
         stretch = " (goal)" if all(limits[row].get("stretch") for row in rows) else ""
         lines.append(
             f"| {parameter} | {conditions} | {number(min(numbers))} | {number(typical(gathered))} | "
-            f"{number(max(numbers))} | {unit} | {limit_text([limits[row] for row in rows])}{stretch} | {source} |"
+            f"{number(max(numbers))} | {unit} | {limit_text([limits[row] for row in rows])}{stretch} | "
+            f"{entry_source(kind, rows, limits, values, source)} |"
         )
     return "\n".join(lines)
 
@@ -98,7 +119,8 @@ def main():
     parser.add_argument("datasheet")
     parser.add_argument("--run", required=True, help="the run that made the values, named in the datasheet")
     arguments = parser.parse_args()
-    block = characteristics(read_limits(arguments.config), read_values(arguments.values))
+    limits, values = read_limits(arguments.config), read_values(arguments.values)
+    block = characteristics(limits, values, run_source(arguments.config, arguments.values))
     try:
         with open(arguments.datasheet) as handle:
             text = handle.read()

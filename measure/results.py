@@ -1,6 +1,8 @@
 """Per-corner results table for the README, from the values.csv that a signoff run leaves, with each row's netlist."""
 
 import csv
+import os
+import re
 import sys
 import tomllib
 
@@ -53,11 +55,67 @@ def worst_by_corner(values, spec):
 
 def sources(values):
     """The netlists that a row's values come from, such as schematic or extracted."""
-    return ", ".join(sorted({netlist for _, _, netlist in values})) or "not run"
+    return ", ".join(sorted({netlist for _, _, netlist, *_ in values})) or "not run"
+
+
+def drawn_cells(path):
+    """Cells that a configuration simulates from their layout: [[cell]] entries with a layout, or the library's."""
+    try:
+        with open(path, "rb") as handle:
+            config = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    library = config.get("library", {})
+    if "layout" in library:
+        return set(library.get("cells", []))
+    return {cell["name"] for cell in config.get("cell", []) if "layout" in cell}
+
+
+def extracted_cells(folder):
+    """Cells that one run simulated as extracted, as the run's own netlist heads them."""
+    path = os.path.join(folder, "cells.spice")
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read the run's netlist {path}: {error}") from error
+    if not re.search(r"(?m)^\.subckt ", text):
+        raise MeasureError(f"{path}: no subcircuit")
+    return set(re.findall(r"(?m)^\* (\S+), extracted by \S+", text))
+
+
+def run_folder(spec_dir, bench, where):
+    """A run's folder from its place in values.csv: 'fast_hot vdd=1.6 sample 3' is fast_hot_vdd_1.6_sample_3."""
+    return os.path.join(spec_dir, bench, "_".join(where.replace("=", " ").split()))
+
+
+def row_source(spec, values, spec_dir, drawn):
+    """Where a row's figures come from, read off each of its runs' netlists.
+
+    A run that simulated other extracted cells than the configuration draws is refused."""
+    netlists = {netlist for _, _, netlist, *_ in values}
+    if not values:
+        return "not run"
+    if len(netlists) != 1:
+        raise MeasureError(f"row {spec['name']}: runs on different netlists {sorted(netlists)}")
+    netlist = netlists.pop()
+    if netlist != "schematic":
+        return netlist
+    bench = spec["figure"].split(".")[0]
+    for _, _, _, where in values:
+        folder = run_folder(spec_dir, bench, where)
+        extracted = extracted_cells(folder)
+        if extracted != drawn:
+            raise MeasureError(
+                f"row {spec['name']}: {folder} simulates {sorted(extracted) or 'no cell'} extracted, "
+                f"the configuration draws {sorted(drawn) or 'none'}"
+            )
+    text = "schematic" + (f", extracted {' and '.join(sorted(drawn))}" if drawn else "")
+    return f"model on the {text}" if bench.startswith("model") else text
 
 
 def read_values(path):
-    """Values of each row as (corner, value, netlist); a value or netlist that does not read fails."""
+    """Values of each row as (corner, value, netlist, where); a value or netlist that does not read fails."""
     try:
         with open(path, newline="") as handle:
             records = list(csv.DictReader(handle))
@@ -76,7 +134,7 @@ def read_values(path):
         value = finite_number(text, f"{path}:{number}: value of row {row}")
         if not where.split() or not netlist.strip():
             raise MeasureError(f"{path}:{number}: row {row} names no corner or no netlist")
-        values.setdefault(row, []).append((where.split()[0], value, netlist.strip()))
+        values.setdefault(row, []).append((where.split()[0], value, netlist.strip(), where.strip()))
     return values
 
 
@@ -112,7 +170,7 @@ def limit_text(spec):
     return f"at most {spec['max']:g} {unit}".strip()
 
 
-def table(limits, values):
+def table(limits, values, source=lambda spec, row_values: sources(row_values)):
     lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Netlist |", "|---|---|" + "---|" * (len(CORNERS) + 1)]
     for name, spec in limits.items():
         row_values = values.get(name, [])
@@ -126,14 +184,21 @@ def table(limits, values):
             else:
                 cells.append("not run")
         label = name + (" (stretch)" if spec.get("stretch") else "")
-        lines.append(f"| {label} | {limit_text(spec)} | " + " | ".join(cells) + f" | {sources(row_values)} |")
+        lines.append(f"| {label} | {limit_text(spec)} | " + " | ".join(cells) + f" | {source(spec, row_values)} |")
     return "\n".join(lines)
+
+
+def run_source(config, values_path):
+    """Each row's source from the runs beside a values.csv, checked against the configuration's drawn cells."""
+    drawn = drawn_cells(config)
+    spec_dir = os.path.dirname(os.path.abspath(values_path))
+    return lambda spec, row_values: row_source(spec, row_values, spec_dir, drawn)
 
 
 def main(argv):
     if len(argv) != 2:
         raise MeasureError("usage: python3 -m measure.results CONFIG.toml values.csv")
-    print(table(read_limits(argv[0]), read_values(argv[1])))
+    print(table(read_limits(argv[0]), read_values(argv[1]), run_source(*argv)))
 
 
 if __name__ == "__main__":

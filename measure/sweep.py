@@ -25,7 +25,7 @@ def corner_summary(path, corner, samples):
     values = read_values(path)
     summary = {}
     for row in ROWS:
-        found = [value for where, value, _ in values.get(row, []) if where == corner]
+        found = [value for where, value, *_ in values.get(row, []) if where == corner]
         if len(found) != samples:
             raise MeasureError(f"{path}: {len(found)} values of row {row} at {corner}, not {samples}")
         summary[row] = statistics(found)

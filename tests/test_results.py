@@ -1,6 +1,17 @@
 import pytest
 
-from measure.results import margin, read_limits, read_values, table, worst_by_corner, worst_ripple_sample
+from measure.results import (
+    drawn_cells,
+    extracted_cells,
+    margin,
+    read_limits,
+    read_values,
+    row_source,
+    run_folder,
+    table,
+    worst_by_corner,
+    worst_ripple_sample,
+)
 from measure.waveform import MeasureError
 
 GAIN = {"name": "gain", "min": 39.7, "max": 40.3, "unit": "dB"}
@@ -124,3 +135,65 @@ def test_worst_ripple_sample_refuses_no_sample_or_no_number(tmp_path):
         worst_ripple_sample(str(path))
     with pytest.raises(MeasureError):
         worst_ripple_sample(str(tmp_path / "missing.csv"))
+
+
+EXTRACTED = "* The cells of bench chop\n* transconductor, extracted by Magic\n.subckt transconductor a b\n.ends\n* bias\n.subckt bias a\n.ends\n"
+SCHEMATIC = "* The cells of bench chop\n* transconductor\n.subckt transconductor a b\n.ends\n"
+CHOP_OFFSET = {"name": "offset", "figure": "chop.offset_uv", "max": 15}
+
+
+def write_run(spec_dir, bench, folder, text):
+    path = spec_dir / bench / folder
+    path.mkdir(parents=True)
+    (path / "cells.spice").write_text(text)
+
+
+def test_run_folder_follows_the_place_of_a_value():
+    assert run_folder("spec", "chop", "fast_hot vdd=1.6 sample 3") == "spec/chop/fast_hot_vdd_1.6_sample_3"
+    assert run_folder("spec", "chop", "tt") == "spec/chop/tt"
+
+
+def test_source_names_the_extracted_cells_of_every_run(tmp_path):
+    write_run(tmp_path, "chop", "tt_sample_1", EXTRACTED)
+    write_run(tmp_path, "chop", "fast_hot_sample_2", EXTRACTED)
+    values = [("tt", 1.0, "schematic", "tt sample 1"), ("fast_hot", 2.0, "schematic", "fast_hot sample 2")]
+    assert extracted_cells(tmp_path / "chop" / "tt_sample_1") == {"transconductor"}
+    assert row_source(CHOP_OFFSET, values, tmp_path, {"transconductor"}) == "schematic, extracted transconductor"
+    model = {"name": "model_ripple", "figure": "model.ripple_error_pct", "max": 20}
+    write_run(tmp_path, "model", "tt_sample_1", EXTRACTED)
+    assert row_source(model, values[:1], tmp_path, {"transconductor"}) == "model on the schematic, extracted transconductor"
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_a_run_that_is_not_drawn_as_configured_is_refused_in_either_order(tmp_path, order):
+    write_run(tmp_path, "chop", "tt_sample_1", EXTRACTED)
+    write_run(tmp_path, "chop", "tt_sample_2", SCHEMATIC)
+    values = [("tt", 1.0, "schematic", "tt sample 1"), ("tt", 2.0, "schematic", "tt sample 2")]
+    with pytest.raises(MeasureError):
+        row_source(CHOP_OFFSET, values if order else values[::-1], tmp_path, {"transconductor"})
+
+
+def test_a_missing_or_empty_run_netlist_is_refused(tmp_path):
+    values = [("tt", 1.0, "schematic", "tt sample 1")]
+    with pytest.raises(MeasureError):
+        row_source(CHOP_OFFSET, values, tmp_path, {"transconductor"})
+    write_run(tmp_path, "chop", "tt_sample_1", "* nothing here\n")
+    with pytest.raises(MeasureError):
+        row_source(CHOP_OFFSET, values, tmp_path, {"transconductor"})
+
+
+def test_configured_runs_and_mixed_netlists(tmp_path):
+    logic = {"name": "logic_bench", "figure": "rtl.failures", "max": 0}
+    assert row_source(logic, [("tt", 0.0, "configured", "tt")], tmp_path, set()) == "configured"
+    with pytest.raises(MeasureError):
+        row_source(logic, [("tt", 0.0, "configured", "tt"), ("tt", 0.0, "schematic", "tt")], tmp_path, set())
+
+
+def test_drawn_cells_of_a_configuration(tmp_path):
+    path = tmp_path / "novrip.toml"
+    path.write_text('[library]\ncells = ["a", "b"]\n\n[[cell]]\nname = "a"\nlayout = "a.gds"\n')
+    assert drawn_cells(str(path)) == {"a"}
+    path.write_text('[library]\ncells = ["a", "b"]\nlayout = "build/{cell}.gds"\n')
+    assert drawn_cells(str(path)) == {"a", "b"}
+    with pytest.raises(MeasureError):
+        drawn_cells(str(tmp_path / "none.toml"))
