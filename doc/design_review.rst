@@ -160,7 +160,7 @@ The first circuit met every binding row at tt, slow_cold and fast_hot. A second 
    * - DR24
      - With ff process away from 125 C, and at fs, the folding nodes rang at 24 to 31 MHz with up to 170 mV, and the whole-circuit runs at fs did not finish in 40 minutes.
      - serious
-     - A wider start-up sense device holds the start node at ground, and 1 pF at pcore keeps the bias core's own loop below unity gain.
+     - A wider start-up sense device holds the start node at ground. It holds the core alone: the bias netlist has 20 fF of wire load at pcore and no added capacitor, which an earlier text of this table wrongly gave as 1 pF.
      - corner ff_cold_high with the stab, loops and function rows; fn at fs, −40 C, 2.0 V once, recorded
    * - DR25
      - On a 1 ms ramp bias_ok released the ripple loop's hold with the bias at 29 to 73% of its final current, and on the bias block alone it followed the supply from about 0.2 V.

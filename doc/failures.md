@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and the fix that is now in the netlist or bench. The figures come from simulations of the schematic at tt unless a corner is named. Entries of the first circuit were measured on block benches that have since been removed (see Integration and benches), so their figures can no longer be rerun as they stand.
+Each entry is a failure of the circuit or its layout met while designing, with its cause and the fix that is now in the netlist or layout. Repairs of benches and measurements are in Bench and measurement repairs. The figures come from simulations of the schematic at tt unless a corner is named. Entries of the first circuit were measured on block benches that have since been removed (see Integration and benches), so their figures can no longer be rerun as they stand.
 
 ## Core amplifier
 
@@ -13,8 +13,6 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 **Start-up circuit stuck on.** A weakened start-up sense device never released the start-up pull-down, so the bias ran at 147 uA and the outputs sat at a rail. The sense device went back to W = 1 um, L = 1 um with a weak LVT pull-up.
 
 **Output stage starved at slow_cold.** A 35 uA load at tt left only 23.8 uA at slow_cold, under the 25 uA that the output swing needs. The load mirror ratio went to 7.5, which gives 40.6 uA at tt and 27.9 uA at slow_cold.
-
-**Bench vector named gt.** An ngspice vector named `gt` clashes with the comparison operator and stops the control script. It was renamed.
 
 ## Clock driver, feedback network and DAC
 
@@ -48,13 +46,7 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 
 **Integrator slowed by a high start.** Summing nodes started high drove the input pair into triode and slowed the loop. ncas was raised to give the pair 0.24 V instead of 0.18 V, and the hold resets the summing nodes at power-up.
 
-## Integration and benches
-
-**Common-mode loop read as positive feedback.** Breaking the amplifier's common-mode loop at the CMFB input alone gave a loop gain of −82 at DC. The output common mode also reaches Gm2's gates through the feedback network, and Gm2's tail conductance turns it into a common-mode current at F that works against the CMFB. That inner path stayed closed inside the measurement. The loops bench now opens the loop at every gate that the network drives (the CMFB input and Gm2's inputs), which gives a loop gain of 2.8·10⁴ at DC and 67 degrees at tt.
-
-**Band-pass loops refused by the margin measurement.** The integrator's differential loop has no gain at DC (its summing nodes are tied to a reference through pseudo-resistors), so its phase at the lowest frequency is near +90 degrees. The margin measurement now judges the sign where the loop gain peaks.
-
-**Start-up time quantised.** Averaging over fixed chopping periods made every start-up figure a multiple of 20 us. The averaging window now slides in tenths of a period.
+## Ripple budget
 
 **Ripple larger than the review's estimate.** The integrator 2 mV off gave 23.5 uV of ripple against the 16 uV that 0.81·Vos_int/100 predicts. The loop nulls the triangle that Cs sees, which the closed main loop has already shrunk by k ≈ 0.69, so the output triangle is Vos_int/k. The ripple budget takes 0.81·Vos_int/(100·k).
 
@@ -64,15 +56,15 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 
 **Output common mode 70 to 130 mV high.** The CMFB's sense device must carry the folding sources' demand divided by the mirror ratio, which never equals its tail current, and its degenerated gm of about 7 uS turned that difference into 50 to 70 mV at cm. The feedback network, with the DAC's resistors held at vdd/2, multiplied it by about 1.5 at the outputs. Matching the currents alone cannot hold a few millivolts, because the kit's models shift Vth with the finger count. A slow integrating path (a 50 nA pair, 5 pF and a degenerated sink into ctl) now removes the remaining error, with its zero a decade below the common-mode loop's crossover. A low cm still turns it off, so outputs that start at ground recover.
 
-**Folding nodes ringing at 24 to 31 MHz with fast NMOS.** At ff away from 125 C and at fs, the bias start-up left its start node near 0.4 V, so the kick device stayed half on and rang with the core. The ring reached the folding nodes through pcas and ncas, with 90 to 170 mV at fp. The start-up sense device is now eight times wider (W = 8 um in two fingers), which holds start within 3 to 12 mV of ground, and a 1 pF capacitor at pcore keeps the core's own loop gain below one where the capacitance at its degeneration shorts the resistor.
+**Folding nodes ringing at 24 to 31 MHz with fast NMOS.** At ff away from 125 C and at fs, the bias start-up left its start node near 0.4 V, so the kick device stayed half on and rang with the core. The ring reached the folding nodes through pcas and ncas, with 90 to 170 mV at fp. The start-up sense device is now eight times wider (W = 8 um in two fingers), which holds start within 3 to 12 mV of ground. That alone holds the core: the bias netlist has only 20 fF of wire load at pcore and no added capacitor, and a 40 us start-up deck leaves fp ringing 1.0 mV peak to peak at ff, 27 C, 1.6 V and 0.49 mV at fs, −40 C, 2.0 V.
 
 **Ripple at ff, 125 C, 1.6 V.** The residual ripple scales with the voltage that the integrator must hold to drive Gm5, and at low supply it reached 11.4 uV on one seed. Gm5's degeneration was halved (gm5 from about 3.3 to 6 uS) and its tails made a copy of the bias diode, which took that seed to 5.9 uV.
 
-**Output common mode 12.5 mV off at one mismatch seed.** The first long mismatch sweep (30 seeds at tt, 10 at slow_cold and fast_hot) met every row it judges, but the chop records' output common mode spread with a sigma of 4.2 mV at tt and reached 12.5 mV at tt sample 29, against the ±15 mV of our own row; seeds beyond the sweep would have missed it. With the integrating path in place, cm sits at the half-supply reference plus that path's own offset, and the feedback network multiplies the error at cm by 1 + R2/Rdac = 1.56 at the outputs. Operating points of the same seeds with the choppers held (scratch decks, 13 seeds) put 3.3 mV (sigma at tt) on the integrating path's pair (nfet 2/8) and mirror (lvt pfet 1/8), and 1.1 mV on the divider of w = 0.35 um poly. The pair and mirror are now 8/16 and the divider w = 0.7 um at twice the length: 1.2 mV of sigma at cm in the same operating points, and a mean of about −1.3 mV at tt and −3 mV at fast_hot. The larger mirror's gate capacitance adds a pole to the integrating path (by a hand estimate between 50 and 150 kHz, not measured), below the common-mode loop's crossover of 280 to 440 kHz; the loop's phase margin fell by about 2.5 degrees (58.3 to 55.9 at tt, 56.1 to 53.4 at fast_hot, loops bench at nominal draw on commits 25c6158 and 6e567d8). Start-up at slow_cold on the 1 us ramp reads 87.1 us on 6e567d8 (93.1 us in the CI run of 814a26f; the commits between were not run there).
+**Output common mode 12.5 mV off at one mismatch seed.** The first long mismatch sweep read the output common mode 12.5 mV off at tt sample 29 (sigma 4.2 mV), against our own ±15 mV row. Held-chopper operating points of 13 seeds (scratch decks) traced 3.3 mV of sigma at cm to the CMFB integrating path's pair (nfet 2/8) and mirror (lvt pfet 1/8), and 1.1 mV to the w = 0.35 um half-supply divider, and the feedback network multiplies an error at cm by 1.56 at the outputs. The pair and mirror are now 8/16 and the divider w = 0.7 um at twice the length, which leaves 1.2 mV of sigma at cm. The common-mode loop lost about 2.5 degrees (55.9 at tt, 53.4 at fast_hot, loops bench on commit 6e567d8).
 
-**Integrator gain of 43 dB at ff, 125 C, 1.6 V.** With the extracted transconductor the same corner still read 12.06 uV on sample 1. The integrating amplifier alone (the integrator bench, biased from the bias block) had 79 to 85 dB of DC gain at tt, slow_cold, fast_hot and ff_cold_high, but 54.7 dB at ss_hot_low and 43.0 dB at fast_hot with 1.6 V, because its PMOS cascodes sat in triode (0.09 V across them). Their gate sat a fixed 1.1 V below vdd, the load stacks (five fingers of 20/20 at about 6.5 uA per square at ff, 125 C) needed more than 0.3 V, and the output common mode sat 1.0 V up. The loads and their reference now run at a quarter of that density (fingers of 40/10, the other pload mirrors rescaled to their old currents), the cascode gate diode is wider so the loads get about 0.3 V, and a shorter level-shift resistor puts the output common mode at 0.80 to 0.93 V. The gain now reads 75.9 dB at fast_hot with 1.6 V and 78.5 dB at ss_hot_low, and sample 1 reads 0.13 uV of ripple. The integrator's gain is a row of our own at five corners and at that crossing.
+**Integrator gain of 43 dB at ff, 125 C, 1.6 V.** With the extracted transconductor, ff, 125 C, 1.6 V still read 12.06 uV of ripple on sample 1. The integrating amplifier alone had 43.0 dB there (54.7 dB at ss_hot_low), because its PMOS cascodes sat in triode with 0.09 V across them: their gate sat a fixed 1.1 V below vdd and the load stacks needed more than 0.3 V. The loads now run at a quarter of that current density (fingers of 40/10), the cascode gate diode is wider and the output common mode sits lower, for 75.9 dB at that crossing and 0.13 uV of ripple on sample 1. The integrator's gain is a row of our own.
 
-**Charge on the floating gates in the non-overlap gap.** Both input-chopper phases are open in each gap, so the pairs' gates float and hold the charge that the opening switches leave. The complementary switches' pfet (lvt, W = 16 um, L = 0.35 um) carried about five times the nfet's channel charge and opened one inverter later, so the gates' common mode jumped by about 110 mV and the switches' charge mismatch left 0.9 mV (one sigma) across each pair. The error charge per gap was 12 fC (one sigma) at fast_hot. The switches are now NMOS only (W = 14 um, L = 0.15 um, about 650 Ohm at ss, 1.6 V, 125 C), and 0.5 pF MIM capacitors hold each gate. On a bench of one transconductor over ten seeds the error charge fell to 2.3 fC at fast_hot and 1.8 fC at tt, and on the whole circuit the worst ripple over six seeds at fast_hot went from 4.31 to 1.95 uV and the worst offset from 5.71 to 3.17 uV (schematic, before the core repairs above).
+**Charge on the floating gates in the non-overlap gap.** Both input-chopper phases are open in each gap, so the pairs' gates float and keep the charge that the opening switches leave. Complementary switches, whose pfet carried about five times the nfet's charge and opened one inverter later, left 12 fC per gap (one sigma at fast_hot) and 0.9 mV across each pair. The switches are now NMOS only (W = 14 um, L = 0.15 um) with 0.5 pF MIM capacitors holding each gate. The error charge fell to 2.3 fC at fast_hot over ten seeds, and the whole circuit's worst ripple at fast_hot from 4.31 to 1.95 uV (schematic, before the core repairs above).
 
 **bias_ok releasing early.** The ready flag follows the constant-gm core's start-up device, which lets go as soon as the core carries any current. On a 1 ms ramp that is at 0.4 to 0.6 V of supply, with the bias near a few percent of its final current. A release at a supply threshold does not fit the corners, because the core's current still rose about 15% per volt and a threshold built from device thresholds moves the wrong way at ff and at ss. The core is now cascoded, and bias_ok comes from a leg that needs more headroom than the core (see the bias notes below).
 
@@ -86,50 +78,18 @@ Each entry is a failure met while designing, with its cause and the fix that is 
 
 **Clock coupling to one gate.** c1 coupled 1.17 fF into gate_a against 0.27 fF into gate_b. Shields on vss, clock tracks extended equally on both sides and columns of equal length bring it to 0.423 and 0.426 fF.
 
-**Noise bench of the transconductor in the wrong state.** The CMFB in that bench found its zero-current state at the operating point. A .nodeset near the working point fixes it.
-
-**Noise bench of the transconductor at a rail.** The clean-clone CI run of commit 86a3af3 read 2.99·10¹¹ nV/rtHz at slow_cold, 125 C in `signoff run signoff/transconductor.toml`: the operating point had op, on and cm at 0 V and no folding current, although the bias ran. The bench fed the outputs' midpoint straight to the CMFB, while in the whole circuit the output stage inverts it first, so the bench's common-mode loop was positive and its operating point could only sit at a rail or at an unstable balance. With the CMFB of commit 25c6158 put back into the same deck, the operating point had cm at 1.47 V instead of 0.8 V at that corner, so the earlier figures at slow_cold were read away from the working point too. The CMFB now senses a noiseless inverted copy of the midpoint, and cm sits at 0.903, 0.802 and 1.004 V (tt, slow_cold, fast_hot at 125 C), with 29.6, 32.5 and 26.6 nV/rtHz (`signoff sim signoff/transconductor.toml noise`, extracted cell).
-
-## Measurements
-
-**Start-up passed a dead circuit.** Settling was judged against the record's own final values, so a record with 2 nA of supply current and outputs stuck at 10 mV gave 60 us. The figure now fails unless the record ends at the amplifier's operating point.
-
-**bias_ok judged against the final supply.** The first version of the bias_ok figure read the bias when the flag crossed half the final supply, which a flag that follows the supply does at half the ramp. The threshold is now half the supply of that moment.
-
-**Noise floor about 18% low.** A two-term fit assumed a 1/f slope, while the kit's flicker slopes run from about 1/f^0.84 to 1/f^1.2, and with the choppers held the 1/f corner lies near 10 kHz. The floor now comes from the devices' thermal terms at 1 kHz, whose totals must add up to the output noise within 1%.
-
-**Switches lost in the extracted cell.** Magic renames the devices of the extracted transconductor (X0, X32), so the noise bench no longer found the input switches by name. It now finds them in the run's own netlist, as the transconductor's MOSFETs whose gate is c1 or c2.
-
-**Phase margin over 180 degrees.** A phase that unwrapped the wrong way round gave 339.6 degrees, which would have passed the local loops row. The margin is now folded into −180 to 180 degrees.
-
-**PSRR stepped out of range.** The supply step took fast_hot to 2.1 V and the shift was referred by the nominal gain. The step now goes toward mid-range and the shift is referred by the gain measured in the same run.
-
-**Repeated time stamps.** wrdata writes ten digits by default, so steps under 0.1 ps at the chopper edges gave repeated time stamps, which the reader refuses. One ss_hot_low seed gave no value for that reason. Every transient deck now sets numdgt to 15.
-
-**Common-mode loop read differently in the two phases.** The loops bench broke the loop with 1e9 H in series and 1e3 F to the injection, as the stability bench does. With the CMFB's loop gain of about 5·10⁶ this left the AC matrix so ill-conditioned that the default solver returned a loop gain whose phase jumped by up to 178 degrees between neighbouring points. It happened only with the extracted transconductor, in some phases and corners, while the operating points of the two phases were mirror images: 141 degrees at 112 kHz in phase 2 at tt, and 49.2 and 35.0 degrees at fast_hot with 1.6 V. KLU, or the new break, reads 58.4 degrees at 360 kHz in both phases at tt and 55.6 degrees at 441 kHz at fast_hot with 1.6 V. Each broken gate now follows its return's DC through a buffer and a 1 Ohm, 1e3 F hold and takes the injection through a controlled source. The margin measurement also refuses a loop whose phase turns by more than 45 degrees in one step between the peak and the crossing.
-
-**Loops bench in the zero-current state.** The common-mode loop's operating point could land in the CMFB's state with no folding current, which read −40 degrees at tt. A .nodeset near the working point fixes it.
-
-**Copies that drift.** The loops bench repeats the ripple loop's devices around its integrator fixture, and the copy went stale twice while the ripple loop changed. A test now compares the copy's sizes with the ripple loop's netlist.
-
-**Block benches out of date.** The decks under benches/blocks ran from no target, modelled an old feedback network and put a diode in place of the ripple loop, while figures were still quoted from them. They were removed. The stability and loops benches include the one instance list (novrip_core), so no bench repeats novrip's wiring.
-
 ## Bias
 
 **Bias that follows the supply.** The core's final current rose about 14% per volt at tt, because core_p1 and core_n2 see the supply as Vds, so a bias_ok released at 1.3 V of a ramp to 2.0 V found the bias about 10% low even with the core saturated. Both devices are now cascoded (core_n2 by an LVT device on ncas, core_p1 by an LVT device on a diode of its own). The core moves under 1% from 1.5 to 2.1 V, and a slightly wider core_p1 and a shorter degeneration keep every bias output within 0.3% of its earlier value at tt.
 
-**Replica detector off by the finger count.** A quarter-size copy of the core, built from single-finger devices, was meant to place bias_ok's threshold just under the core's own operating point. A one-finger nfet_01v8 carries 5.5% less than a quarter of the four-finger core_n1 at ss and 3 to 6% more at ff, at equal Vds, which moved the threshold by about ±7% over corners. At slow_cold bias_ok then stayed low at 1.6 V.
+**Replica detector off by the finger count.** A quarter-size copy of the core, built from single-finger devices, was meant to set bias_ok's threshold just under the core's operating point. A one-finger nfet_01v8 carries 5.5% less than a quarter of the four-finger core_n1 at ss and 3 to 6% more at ff, so the threshold moved by about ±7% over corners and bias_ok stayed low at slow_cold and 1.6 V. The replica was dropped for the headroom leg of the entry below.
 
-**Replica detector that never released.** A full-size copy of the core, with its degeneration 2% longer, put the threshold at 93 to 96% of the final current without mismatch. With mismatch the copy's own devices move that threshold by a few percent, which is more than the 4 to 7% left above it. In the chop bench at tt, sample 1, bias_ok stayed at 0 V for the whole record, so the ripple loop never ran and the ripple read 1.57 mV (2.09 mV at fast_hot, sample 1). A threshold on the current itself has only the 10% between 90 and 100% to live in. bias_ok now comes from a leg that copies the core's current through 700 squares of poly into a copy of core_n1, so it needs about 0.4 V more supply than the core, and that leg is compared with half the core's current. On a 1 ms ramp the bias block alone (a scratch deck, not kept: the bias subcircuit with the ripple loop's bias diode as its load) released at 1.05 to 1.43 V of supply with the bias at 93.0 to 99.0% of its final value, over eight seeds at tt, slow_cold, fast_hot and ss_hot_low and the nominal draw at ff_cold_high. The halving leaves the comparison tens of percent away from a wrong decision, so mismatch moves only the supply at which it is made.
+**Replica detector that never released.** A full-size copy of the core with a 2% longer degeneration put the threshold at 93 to 96% of the final current, but its own mismatch moves that threshold by more than the 4 to 7% left above it. At tt sample 1 bias_ok never rose, so the ripple loop never ran and the ripple read 1.57 mV. bias_ok now comes from a leg that copies the core's current through 700 squares of poly into a copy of core_n1, so it needs about 0.4 V more supply than the core, and that leg is compared with half the core's current. Mismatch then moves only the supply at which it releases (bias at 93.0 to 99.0% of its final value on a 1 ms ramp, eight seeds on a scratch deck of the bias block).
 
 ## Configuration logic
 
 **Clock tree on the clear net.** cs_n reaches the reset pins of the counter and shift register through the frame clear gate, and the flow's clock tree builder took those pins for sinks of cs_n. It balanced them against the word register with 272 delay buffers, and detailed placement then failed (DPL-0036). The builder now skips the clear net (`flow/pre_cts.tcl`), and the clear is timed as data, with recovery, removal and its race against the commit.
 
-**Slow pin drivers in the function bench.** The logic's outputs first reached the DAC's pins as the clocks do, a 0 to 1 source times v(vdd) through 1 kOhm. With eleven such pins in d_cosim's bench, ngspice needed about 25 times the Newton iterations over the first 30 us (107,000 against 4,100). Each pin is now switched to either rail of the ramping supply through 1 kOhm.
-
 ## Model
-
-**Integrator gain read under mismatch.** The model bench first took the integrator's gain from the integrator bench's deck at the run's seed and read 54 dB instead of 85. With mismatch (`signoff sim signoff/novrip.toml integrator --corner tt --samples 2`) that deck reads 49 to 54 dB, because its 1 TOhm servo cannot hold the amplifier against the 22 to 35 MOhm pseudo-resistors at its own inputs, so the integrator's offset drives its outputs off their working point. The integrator_gain row runs without mismatch and is not affected. The model bench now reads the gain, the offset and Gm5 in the whole circuit, with buffers sensing the integrator's outputs and 1 kOhm driving its summing nodes.
 
 **Ripple loop slower than its time constant.** With the simulated parameters, τ = Cint·Cm/(k·Cs·gm5) is 16 to 17 us at tt and the ratio (Cs/Cint)·gm5/(β·gm2) is 0.38 to 0.43, twice the plan's 0.2. The chop records' ripple envelope falls at about that rate for its first decade only, then follows a tail with e-folding times of 90 to over 300 us, which sets the settling row's 0.14 to 0.64 ms at tt. The model does not carry that tail, and its cause has not been found. A slow common-mode mode of the summing nodes (their pseudo-resistors against Cs and Cint) or of the CMFB's slow path are candidates that were not tested. The model's settling figure, 7.7τ + 0.15 ms, is therefore not a prediction of the settling row.
