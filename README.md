@@ -4,7 +4,7 @@ Novrip is a chopper-stabilized current-feedback instrumentation amplifier for a 
 
 The whole amplifier exists as hand-written transistor netlists and does its job in ngspice at every corner. The input transconductor (input chopper, LVT pair, tail and dummies) is drawn in common-centroid, and every whole-circuit bench simulates its extracted netlist as Gm1 and Gm2. A small SPI register, novrip_control, sets the ripple loop and the DAC, and runs inside the whole-circuit function bench in ngspice through d_cosim. A Python model predicts gain, offset, ripple and noise from the circuit's own simulated parameters. The datasheet is in `doc/datasheet.md`.
 
-## How it works
+## Block diagram
 
 ```
  vdd ─┬─ bridge ─ inp/inn ─ CH1 ─ Gm1 ─┐
@@ -14,16 +14,6 @@ The whole amplifier exists as hand-written transistor netlists and does its job 
       │           └──── feedback network: outp ─ R2 ─ fbp ─ R1 ─ cm ─ R1 ─ fbn ─ R2 ─ outn
       └─ offset DAC ══► fbp/fbn (push-pull)                     cm ─► CMFB ─► folding sources
 ```
-
-The input chopper CH1 turns the bridge voltage into a 50 kHz square wave, and Gm1 (an LVT NMOS pair, because a standard-threshold pair has no headroom at 1.6 V and −40 C) turns it into a current. Gm2, a second copy of the same cell, does the same with the fed-back hundredth of the output. Both currents meet at the folding nodes F of a folded cascode. The loop forces gm1·vin = gm2·vfb, so the gain is (gm1/gm2)·(1 + R2/R1 + R2/Rdac) = 100, with R2, R1 and the DAC's source resistance Rdac counted in identical poly units.
-
-CH1's switches are LVT nfets alone, and a 0.5 pF capacitor holds each pair gate. In the non-overlap gap between the phases every switch is open and the gates float, so whatever charge the opening switches leave there is an error signal for the whole gap. A complementary switch's pfet left about five times the nfet's charge, so we dropped it and made the gates stiffer.
-
-CH3 sits at the drains of the two folded-cascode branches and swaps them onto the first-stage outputs op and on. Every element of a branch (folding source, both cascodes, sink) is therefore chopped, as are Gm1 and Gm2. Only the Miller output stage stays at DC, and its offset is divided by the first stage's gain. We first placed CH3 at F, as most chopper CFIAs do, but then the cascodes' mismatch was demodulated straight to DC (see the design review's DR13).
-
-The offsets reach the Miller stage as a 50 kHz square-wave current and would leave a triangle of up to half a volt at the output. Sense capacitors Cs pass that triangle into CH4, which demodulates it to DC, and a fully differential integrator drives Gm5, which injects a DC current at F that cancels the offset current. Cs blocks DC, so the ripple loop never sees the signal. Hold switches keep Gm5 at zero until the bias is up and while rrl_en is low. The bias block raises bias_ok only once a leg that copies its core current through a resistor, and so needs about 0.4 V more supply than the core, carries at least half of that current. The core is cascoded and its current barely moves above its own knee, so the loop starts with the bias within a few percent of its final value on any supply ramp.
-
-The common-mode feedback senses the midpoint cm of the feedback network and sets the folding sources, whose current can fall to zero. Outputs that start at 0 V therefore pull the folding current down instead of latching. A slow integrating path beside the degenerated pair removes the pair's residual error, so the output common mode sits within a few millivolts of vdd/2. The PMOS cascodes take their gate from a stack of folding-source fingers at a higher current density, so their bias follows the folding sources' saturation voltage over process, supply and temperature.
 
 ## Results
 
@@ -83,6 +73,18 @@ The datasheet, `doc/datasheet.md`, gives the electrical characteristics as min, 
 The function bench at tt: the output against 100 times the bridge signal. Before the SPI frame at 120 us the +10 mV imbalance drives the output to its limit. After it the DAC cancels the imbalance, and from 0.5 ms the output follows the full-scale signal with 0.33% of RMS error after the best-fit delay of 5.2 us.
 
 Runs that are too long or too special for CI, such as the design review's cases, the crossings and the gap charge, are kept in the Recorded runs document under `doc/`.
+
+## How it works
+
+The input chopper CH1 turns the bridge voltage into a 50 kHz square wave, and Gm1 (an LVT NMOS pair, because a standard-threshold pair has no headroom at 1.6 V and −40 C) turns it into a current. Gm2, a second copy of the same cell, does the same with the fed-back hundredth of the output. Both currents meet at the folding nodes F of a folded cascode. The loop forces gm1·vin = gm2·vfb, so the gain is (gm1/gm2)·(1 + R2/R1 + R2/Rdac) = 100, with R2, R1 and the DAC's source resistance Rdac counted in identical poly units.
+
+CH1's switches are LVT nfets alone, and a 0.5 pF capacitor holds each pair gate. In the non-overlap gap between the phases every switch is open and the gates float, so whatever charge the opening switches leave there is an error signal for the whole gap. A complementary switch's pfet left about five times the nfet's charge, so we dropped it and made the gates stiffer.
+
+CH3 sits at the drains of the two folded-cascode branches and swaps them onto the first-stage outputs op and on. Every element of a branch (folding source, both cascodes, sink) is therefore chopped, as are Gm1 and Gm2. Only the Miller output stage stays at DC, and its offset is divided by the first stage's gain. We first placed CH3 at F, as most chopper CFIAs do, but then the cascodes' mismatch was demodulated straight to DC (see the design review's DR13).
+
+The offsets reach the Miller stage as a 50 kHz square-wave current and would leave a triangle of up to half a volt at the output. Sense capacitors Cs pass that triangle into CH4, which demodulates it to DC, and a fully differential integrator drives Gm5, which injects a DC current at F that cancels the offset current. Cs blocks DC, so the ripple loop never sees the signal. Hold switches keep Gm5 at zero until the bias is up and while rrl_en is low. The bias block raises bias_ok only once a leg that copies its core current through a resistor, and so needs about 0.4 V more supply than the core, carries at least half of that current. The core is cascoded and its current barely moves above its own knee, so the loop starts with the bias within a few percent of its final value on any supply ramp.
+
+The common-mode feedback senses the midpoint cm of the feedback network and sets the folding sources, whose current can fall to zero. Outputs that start at 0 V therefore pull the folding current down instead of latching. A slow integrating path beside the degenerated pair removes the pair's residual error, so the output common mode sits within a few millivolts of vdd/2. The PMOS cascodes take their gate from a stack of folding-source fingers at a higher current density, so their bias follows the folding sources' saturation voltage over process, supply and temperature.
 
 ## Blocks
 
