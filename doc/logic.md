@@ -56,7 +56,7 @@ cs_n rises either 1 ns or half a period after the last falling SCLK edge. All 11
 
 The reset test (`rtl/novrip_control_reset_tb.sv`) starts 128 copies of the design with nothing initialised. Each copy holds rst_n low with its own mix of 0, 1, X and Z on sclk, cs_n and mosi, and rst_n itself starts at X or Z. The test counts every output bit that is X or Z while reset is held, and again after rst_n is released with the bus idle.
 
-Both run from the `rtl` bench (`python3 -m measure.rtl`). The figures below come from `signoff sim signoff/novrip.toml rtl --corner tt --samples 0` on the working tree of 2026-12-22 (base commit d77ec5b).
+Both run from the `rtl` bench (`python3 -m measure.rtl`). The figures below come from `signoff sim signoff/novrip.toml rtl flow --corner tt --samples 0` on commit eb843bc, whose logic is that of d77ec5b.
 
 | Figure | Value | Row |
 |---|---|---|
@@ -73,7 +73,7 @@ The planted fault `tests/faults/logic_sclk_falling_edge.patch` moves the receive
 
 cs_n is a clock of its own. We draw it at 200 ns, rising 50 ns after a sampling edge of SCLK and falling 50 ns before one, which are the cs_n hold and setup of the table above. The clear of the frame logic is cs_n inverted and gated by rst_n, so its release is checked for recovery and removal against SCLK. The clear also races the commit on the same cs_n edge, because it resets the counter that the word register samples. OpenSTA times paths through the reset pins of flip-flops only when `sta_preset_clear_arcs_enabled` is set, so the SDC sets it and the race appears as a hold check at the word register. rst_n is the one false path. The clock tree builder skips the clear net (`flow/pre_cts.tcl`), and hold is repaired after the tree in `flow/post_cts.tcl`.
 
-The figures come from `signoff sim signoff/novrip.toml flow --corner tt --samples 0` on the working tree of 2026-12-22 (base commit d77ec5b), routed layout with parasitics extracted by OpenRCX.
+The figures come from the same run on commit eb843bc, routed layout with parasitics extracted by OpenRCX.
 
 | Check | Slow corner (ns) | Fast corner (ns) | Path |
 |---|---|---|---|
@@ -95,6 +95,6 @@ The worst slack is 0.103 ns, a hold check at the fast corner (logic_slack, at le
 | cells, taps and fill left out | 100 |
 | design area | 1,503 um² |
 | core | 60 by 60 um in an 80 by 80 um die |
-| flow run time, synthesis to KLayout DRC, on 2 cores | 1.3 min |
+| flow run time, synthesis to KLayout DRC, on 2 cores with the machine's other cores busy | 2.3 min |
 
 The core is much larger than the cells need because the power grid's straps are 27 um apart. The flow's LVS is not run, since `make lvs` is broken on sky130hd as installed.
