@@ -9,8 +9,12 @@ from measure.deck import print_figure, run_dir, run_main
 from measure.waveform import MeasureError, read_table
 
 # The servo must leave the gain flat over the bench's lowest decade; a gain that still
-# falls there means the inductors are not open and the figure is the servo's.
+# falls there means the figure is the servo's, not the amplifier's.
 FLATNESS_DB = 1.0
+
+# The servo nulls the differential output to well under a microvolt. More than this means it
+# hit its bound or the operating point settled elsewhere, and the gain is not the held point's.
+HELD_V = 1e-3
 
 
 def dc_gain_db(freq, real, imag):
@@ -28,10 +32,18 @@ def dc_gain_db(freq, real, imag):
     return 20 * math.log10(gain[0])
 
 
+def held_point(output_difference):
+    """The differential output at the operating point, refused unless the servo held it near zero."""
+    if not math.isfinite(output_difference) or abs(output_difference) > HELD_V:
+        raise MeasureError(f"the servo left {output_difference * 1e3:.3g} mV across the outputs, so the operating point is not held")
+    return output_difference
+
+
 def main():
     folder = run_dir()
     table = read_table(os.path.join(folder, "integrator.txt"), ["re", "im"])
-    common = read_table(os.path.join(folder, "integrator_cm.txt"), ["common_mode"], min_rows=1)
+    common = read_table(os.path.join(folder, "integrator_cm.txt"), ["common_mode", "output_difference"], min_rows=1)
+    held_point(float(common["output_difference"][0]))
     print_figure("gain_db", dc_gain_db(table["scale"], table["re"], table["im"]))
     print_figure("out_cm_v", float(common["common_mode"][0]))
 

@@ -10,16 +10,26 @@ xload_reference_3 load_reference_stack2 pload load_reference_stack3 vdd sky130_f
 xload_reference_4 load_reference_stack3 pload load_reference_stack4 vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xload_reference_5 load_reference_stack4 pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* common-mode reference
-xsource_reference ref_out pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.25 uA
-xshift_reference ref_out ref_in vss sky130_fd_pr__res_high_po w=0.35 l=200 $ output common mode 0.80 to 0.90 V, low enough for the PMOS side at 1.6 V and high enough for Gm5
+* input common-mode reference
+xsource_reference ref_in pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.25 uA
 xdiode_reference ref_in ref_in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ tracks the input pair threshold
+
+* output common-mode reference
+* Followers of ncas and pcas mark the edges of the window where both cascodes stay saturated,
+* and ref_out takes their midpoint. Hot at 1.6 V the window is only 0.26 V wide, and a fixed
+* shift above ref_in put the outputs at its PMOS edge at fs.
+xfollow_ncas vdd ncas window_low vss sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ about 20 times the cascodes' W/L, so Vgs sits near their Vgs - Vdsat
+xsink_window window_low nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 uA
+xsource_window window_high pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=10 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 0.5 uA
+xfollow_pcas vss pcas window_high vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 5 times the cascodes' W/L, so Vsg sits near their Vsg - Vdsat
+xdivide_high window_high ref_out vss sky130_fd_pr__res_high_po w=0.35 l=2000 $ 2 Mohm, leaves the followers at least 0.2 uA across a 1.1 V window
+xdivide_low ref_out window_low vss sky130_fd_pr__res_high_po w=0.35 l=2000 $ equal to the upper half
 
 * cascode gates
 xsource_ncas ncas pload vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.25 uA
-xdiode_ncas_1 ncas ncas diode_ncas_stack1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sets the input pair drain near 0.25 V above its tail
-xdiode_ncas_2 diode_ncas_stack1 ncas diode_ncas_stack2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xdiode_ncas_3 diode_ncas_stack2 ncas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdiode_ncas_1 ncas ncas diode_ncas_stack1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ leaves the input pair 0.13 to 0.22 V, so that the window keeps 0.26 V hot at 1.6 V
+xdiode_ncas_2 diode_ncas_stack1 ncas diode_ncas_stack2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdiode_ncas_3 diode_ncas_stack2 ncas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsink_pcas pcas nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.25 uA
 xdiode_pcas pcas pcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=20 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ leaves about 0.3 V across the loads at ff, 125 C
 
@@ -38,6 +48,8 @@ xreplica_p ppseudo ppseudo ref_in vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.2
 * wire loads
 cw_ref_in ref_in vss 10f
 cw_ref_out ref_out vss 10f
+cw_window_low window_low vss 10f
+cw_window_high window_high vss 10f
 cw_ncas ncas vss 10f
 cw_pcas pcas vss 10f
 cw_pload pload vss 10f

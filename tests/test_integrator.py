@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from measure import integrator
-from measure.integrator import dc_gain_db
+from measure.integrator import dc_gain_db, held_point
 from measure.waveform import MeasureError
 
 
@@ -43,15 +43,26 @@ def test_record_shorter_than_a_decade_is_refused():
         dc_gain_db(freq, real, imag)
 
 
+def test_held_point_passes_a_small_difference():
+    assert held_point(2e-7) == pytest.approx(2e-7)
+
+
+@pytest.mark.parametrize("difference", [2e-3, -2e-3, float("nan")])
+def test_outputs_left_apart_are_refused(difference):
+    # either sign: a servo at its bound leaves the outputs apart one way or the other
+    with pytest.raises(MeasureError):
+        held_point(difference)
+
+
 def write_run(folder, gain_rows, cm_rows):
     (folder / "integrator.txt").write_text("frequency re im\n" + gain_rows)
-    (folder / "integrator_cm.txt").write_text("v-sweep common_mode\n" + cm_rows)
+    (folder / "integrator_cm.txt").write_text("vdd common_mode output_difference input_difference\n" + cm_rows)
 
 
 def test_run_prints_gain_and_common_mode(tmp_path, monkeypatch, capsys):
     freq, real, imag = one_pole(2e4, 1e4)
     rows = "".join(f"{f:.6e} {r:.6e} {i:.6e}\n" for f, r, i in zip(freq, real, imag))
-    write_run(tmp_path, rows, "0 0.85\n")
+    write_run(tmp_path, rows, "1.8 0.85 5e-8 -5e-5\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     integrator.main()
     out = capsys.readouterr().out
@@ -68,8 +79,17 @@ def test_missing_common_mode_fails(tmp_path, monkeypatch):
         integrator.main()
 
 
+def test_run_with_the_outputs_apart_fails(tmp_path, monkeypatch):
+    freq, real, imag = one_pole(2e4, 1e4)
+    rows = "".join(f"{f:.6e} {r:.6e} {i:.6e}\n" for f, r, i in zip(freq, real, imag))
+    write_run(tmp_path, rows, "1.6 0.55 -2.8e-3 0.1\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        integrator.main()
+
+
 def test_garbled_gain_record_fails(tmp_path, monkeypatch):
-    write_run(tmp_path, "1 2.0e3 x\n10 2.0e3 0\n", "0 0.85\n")
+    write_run(tmp_path, "1 2.0e3 x\n10 2.0e3 0\n", "1.8 0.85 5e-8 -5e-5\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError):
         integrator.main()
