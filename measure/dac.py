@@ -1,6 +1,8 @@
 """Offset DAC figures: zero, monotonic steps and full scale of the correction at the input."""
 
+import math
 import os
+import sys
 
 from measure.dac_logic import WORDS, read_word_record
 from measure.deck import print_figure, run_dir, run_main
@@ -26,10 +28,39 @@ def nominal(gain, sign, supply):
     return (-1 if sign else 1) * FULL_SCALE * supply / NOMINAL_SUPPLY / 2**gain
 
 
+# the zero bench's words: code 0 with dac_en high and low, code 63 with dac_en low, every gain and sign
+ZERO_WORDS = frozenset(code | setting << 6 | enable << 9 for code, enable in ((0, 0), (0, 1), (CODES - 1, 0)) for setting in range(8))
+
+
 def read_record(path):
     """Supply and {word: correction in V}."""
     supply, record = read_word_record(path, 1)
     return supply, {word: numbers[0] for word, numbers in record.items()}
+
+
+def read_zero_record(path):
+    """{word: correction in V} of the zero bench, which must hold each of ZERO_WORDS once and nothing else."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    if not lines or len(lines[0]) != 2 or lines[0][0] != "supply":
+        raise MeasureError(f"{path}: the first line is not the supply")
+    record = {}
+    for fields in lines[1:]:
+        try:
+            word, correction = int(fields[0]), float(fields[1])
+        except (ValueError, IndexError) as error:
+            raise MeasureError(f"{path}: unparsed line: {' '.join(fields)[:80]}") from error
+        if len(fields) != 2 or not math.isfinite(correction):
+            raise MeasureError(f"{path}: word {word} has no single finite correction")
+        if word in record or word not in ZERO_WORDS:
+            raise MeasureError(f"{path}: word {word} repeated or not a zero word")
+        record[word] = correction
+    if len(record) != len(ZERO_WORDS):
+        raise MeasureError(f"{path}: {len(record)} words, not {len(ZERO_WORDS)}")
+    return record
 
 
 def zero_uv(record):
@@ -56,7 +87,12 @@ def full_scale_error_pct(supply, record):
     return max(errors, key=abs)
 
 
-def main():
+def main(mode="all"):
+    if mode == "zero":
+        print_figure("zero_uv", zero_uv(read_zero_record(os.path.join(run_dir(), "dac_zero.txt"))))
+        return
+    if mode != "all":
+        raise MeasureError(f"unknown mode {mode!r}, not zero or all")
     supply, record = read_record(os.path.join(run_dir(), "dac.txt"))
     print_figure("zero_uv", zero_uv(record))
     print_figure("nonmonotonic_steps", nonmonotonic_steps(record))
@@ -64,4 +100,4 @@ def main():
 
 
 if __name__ == "__main__":
-    run_main("dac", main)
+    run_main("dac", main, *sys.argv[1:2])

@@ -119,3 +119,59 @@ def test_record_without_supply_line_or_file_fails(tmp_path):
         read_record(str(path))
     with pytest.raises(MeasureError):
         read_record(str(tmp_path / "absent.txt"))
+
+
+def zero_record(first=0.0, second=0.0):
+    record = {word: 0.0 for word in dac.ZERO_WORDS}
+    record[word_of(0, 3, 1)] = first
+    record[word_of(CODES - 1, 1, 0, enable=0)] = second
+    return record
+
+
+def write_zero(path, record, extra=""):
+    rows = "".join(f"{word} {correction:.9e}\n" for word, correction in record.items())
+    path.write_text("supply 1.8\n" + rows + extra)
+
+
+def test_zero_words_are_the_ones_that_ask_for_nothing():
+    assert len(dac.ZERO_WORDS) == 24
+    assert all(fields(word)[0] == 0 or not fields(word)[3] for word in dac.ZERO_WORDS)
+    assert {fields(word)[1:3] for word in dac.ZERO_WORDS} == {(gain, sign) for gain in range(4) for sign in range(2)}
+
+
+@pytest.mark.parametrize("first, second", [(1.5e-6, -0.5e-6), (-0.5e-6, 1.5e-6)])
+def test_zero_bench_prints_its_worst_word_in_either_order(tmp_path, monkeypatch, capsys, first, second):
+    write_zero(tmp_path / "dac_zero.txt", zero_record(first, second))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    dac.main("zero")
+    assert capsys.readouterr().out.strip() == "zero_uv = 1.5"
+
+
+@pytest.mark.parametrize(
+    "change",
+    [
+        lambda record: ({word: value for word, value in record.items() if word != 512}, ""),
+        lambda record: (record, "512 1e-6\n"),
+        lambda record: (record, "700 1e-6\n"),
+        lambda record: (record, "12 nan\n"),
+        lambda record: (record, "12 x\n"),
+        lambda record: (record, "12\n"),
+        lambda record: ({**record, 0: float("nan")}, ""),
+    ],
+)
+def test_missing_or_garbled_zero_records_fail(tmp_path, change):
+    record, extra = change(zero_record())
+    write_zero(tmp_path / "dac_zero.txt", record, extra)
+    with pytest.raises(MeasureError):
+        dac.read_zero_record(str(tmp_path / "dac_zero.txt"))
+
+
+def test_zero_record_without_supply_line_or_file_fails(tmp_path, monkeypatch):
+    path = tmp_path / "dac_zero.txt"
+    path.write_text("".join(f"{word} 0\n" for word in dac.ZERO_WORDS))
+    with pytest.raises(MeasureError):
+        dac.read_zero_record(str(path))
+    path.unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        dac.main("zero")
