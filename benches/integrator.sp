@@ -11,10 +11,10 @@ xota inp inn outp outn outp outn nbias_rrl ref_in ref_out ncas pcas pload npseud
 
 * DC servo
 * The inputs are driven from sources at ref_in, so that the pseudo-resistors cannot pull them
-* and a drawn offset is held. The servo integrates the differential output into the inputs with
-* a time constant of 1e6 s, so it nulls the output at DC and is gone by the bench's 1 Hz.
-* Its correction is bounded to 100 mV, far above any drawn offset, because an unbounded one let
-* the operating point settle with the inputs 2.8 V apart and the amplifier saturated.
+* and a drawn offset is held. The servo integrates the differential output into the inputs at
+* 1e-6 per second with a DC gain of 1000, so it nulls the output at DC and is gone by 1 Hz.
+* Its correction is bounded to 100 mV, far above any drawn offset, and its DC gain kept low,
+* because a stiffer servo let the operating point settle with the amplifier saturated.
 gservo 0 servo outp outn 1e-6
 cservo servo 0 1
 rservo servo 0 1e9
