@@ -67,8 +67,9 @@ clean:
 RUN_COPY := build/runs/integrator_offset
 recorded: $(SIM_INPUTS)
 	signoff sim -j 4 runs/recorded.toml gap_charge --corner tt,fast_hot --samples 10 --out build/runs/gap_charge
-	signoff sim -j 4 runs/recorded.toml chop_rail chop_sum_high chop_sum_low dac_cancel --corner tt --samples 0
-	signoff sim -j 4 runs/recorded.toml chop_rail chop_sum_high chop_sum_low --corner tt --samples 2 --out build/runs/seeded
+	signoff sim -j 4 runs/recorded.toml chop_rail dac_cancel --corner tt --samples 0
+	signoff sim -j 4 runs/recorded.toml chop_rail --corner tt --samples 2 --out build/runs/seeded
+	signoff sim -j 4 runs/recorded.toml chop_sum --corner fast_hot --at sum_start=1.20,0.60 --samples 2 --out build/runs/summing
 	signoff sim -j 2 signoff/novrip.toml chop --corner tt --samples 2 -D reltol=1e-5 --out build/runs/tight
 	signoff sim -j 2 signoff/novrip.toml chop --corner tt --samples 2 --out build/runs/normal
 	rm -rf $(RUN_COPY) && mkdir -p $(RUN_COPY)

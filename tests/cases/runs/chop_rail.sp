@@ -3,6 +3,7 @@ novrip recorded run: chop bench started with the ripple-loop integrator output a
 .param tramp=10u
 .param t_final=1.2m t_step=1.4m t_step_end=1.5m t_gain=1.6m t_stop=2.0m
 .param vstep=5m
+.options klu
 .include netlist/novrip.spice
 .include benches/bridge_load.inc
 .include benches/clocks.inc

@@ -1,8 +1,11 @@
-novrip recorded run: chop bench started with the integrator's summing nodes 0.3 V low
+novrip recorded run: chop bench started with the integrator's summing nodes away from their operating point
 * the schedule below is read by measure/chop.py
 .param tramp=10u
 .param t_final=1.2m t_step=1.4m t_step_end=1.5m t_gain=1.6m t_stop=2.0m
 .param vstep=5m
+* summing-node start, set per run: 0.3 V either side of 0.84 V at tt and 0.90 V at fast_hot
+.param sum_start=1.14
+.options klu
 .include netlist/novrip.spice
 .include benches/bridge_load.inc
 .include benches/clocks.inc
@@ -11,8 +14,8 @@ novrip recorded run: chop bench started with the integrator's summing nodes 0.3 
 vdd vdd 0 {vdd}
 vbridge br 0 {vdd}
 
-* summing nodes forced 0.3 V below their operating point (0.82 V at tt) at t = 0
-.ic v(xdut.xcore.xrrl.sum_p)=0.52 v(xdut.xcore.xrrl.sum_n)=0.52
+* summing nodes forced at t = 0
+.ic v(xdut.xcore.xrrl.sum_p)={sum_start} v(xdut.xcore.xrrl.sum_n)={sum_start}
 
 * half the bridge step in series with each arm
 vsigp inp bp pwl(0 0 {t_step} 0 {t_step_end} {vstep/2})
