@@ -14,6 +14,7 @@ set tail_nf 20
 set tail_rows 4
 set switch_w 14
 set switch_l 0.15
+set switch_halves 2
 set switch_nf 2
 set hold_w 16
 set hold_l 16
@@ -77,7 +78,7 @@ proc paint_tap {x0 x1 y} {
     paint_rect metal1 [expr {$x0 + 0.1}] [expr {$y + 0.1}] [expr {$x1 - 0.1}] [expr {$y + 0.4}]
 }
 
-# one generator device in a cell of its own; returns its geometry in um, about the cell origin
+# one generator device in a cell of its own, w being one finger's width; returns its geometry in um, about the cell origin
 proc draw_device {cell kind w l nf top bottom} {
     set params [sky130::${kind}_defaults]
     dict set params w $w
@@ -122,7 +123,7 @@ proc read_shape {cell} {
         if {[regexp {^magscale (\d+) (\d+)} $line -> mult div]} {
             set scale [expr {0.01 * $mult / $div}]
         } elseif {[regexp {^string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1]} {
-            set anchor [list [expr {$x0 * $scale}] [expr {$y0 * $scale}]]
+            set frame [list [expr {$x0 * $scale}] [expr {$y0 * $scale}] [expr {$x1 * $scale}] [expr {$y1 * $scale}]]
         } elseif {[regexp {^<< (\w+) >>} $line -> layer]} {
         } elseif {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x0 y0 x1 y1]} {
             if {$layer eq "checkpaint"} {
@@ -142,15 +143,15 @@ proc read_shape {cell} {
     }
     set xs [lsort -real $xs]
     set ys [lsort -real $ys]
-    if {![info exists anchor]} {
-        set anchor [list [lindex $xs 0] [lindex $ys 0]]
+    if {![info exists frame]} {
+        set frame [list [lindex $xs 0] [lindex $ys 0] [lindex $xs end] [lindex $ys end]]
     }
     set stripes [lsort -real -index 0 $stripes]
     set pads [lsort -real -index 0 $pads]
     set first [lindex $stripes 0]
     return [dict create \
         plate $plate \
-        anchor $anchor \
+        frame $frame \
         bbox [list [lindex $xs 0] [lindex $ys 0] [lindex $xs end] [lindex $ys end]] \
         stripes [lmap s $stripes {expr {([lindex $s 0] + [lindex $s 2]) / 2}}] \
         diff [list [lindex $first 1] [lindex $first 3]] \
@@ -158,13 +159,14 @@ proc read_shape {cell} {
 }
 
 # an instance with its cell origin at x y, mirrored left to right when asked
+# Magic places a cell by its frame, which is the fixed bounding box where the cell has one.
 proc place_cell {cell shape x y {mirror 0}} {
-    set anchor [dict get $shape anchor]
-    set llx [expr {$x + [lindex $anchor 0]}]
+    set frame [dict get $shape frame]
+    set llx [expr {$x + [lindex $frame 0]}]
     if {$mirror} {
-        set llx [expr {$x - [lindex [dict get $shape bbox] 2]}]
+        set llx [expr {$x - [lindex $frame 2]}]
     }
-    set lly [expr {$y + [lindex $anchor 1]}]
+    set lly [expr {$y + [lindex $frame 1]}]
     box values [fmt $llx]um [fmt $lly]um [fmt $llx]um [fmt $lly]um
     if {$mirror} {
         getcell $cell h
@@ -191,7 +193,9 @@ set pair_finger [draw_device pair_finger sky130_fd_pr__nfet_01v8_lvt [expr {doub
 set dummy_finger [draw_device dummy_finger sky130_fd_pr__nfet_01v8_lvt $dummy_w $dummy_l 1 1 0]
 set tail_row_nf [expr {$tail_nf / $tail_rows}]
 set tail_row [draw_device tail_row sky130_fd_pr__nfet_01v8 [expr {double($tail_w) / $tail_nf}] $tail_l $tail_row_nf 1 0]
-set switch_n [draw_device switch_n sky130_fd_pr__nfet_01v8_lvt [expr {double($switch_w) / $switch_nf}] $switch_l $switch_nf 0 1]
+set switch_finger_w [expr {double($switch_w) / $switch_halves / $switch_nf}]
+set switch_n [draw_device switch_n sky130_fd_pr__nfet_01v8_lvt $switch_finger_w $switch_l $switch_nf 0 1]
+set switch_dummy [draw_device switch_dummy sky130_fd_pr__nfet_01v8_lvt $switch_finger_w $switch_l 1 0 1]
 set hold_cap [draw_cap hold_cap $hold_w $hold_l]
 
 load transconductor -quiet
@@ -203,7 +207,7 @@ set pair_pattern [list [string repeat ABBA [expr {$pair_per_row / 2}]] [string r
 set pair_pitch [expr {[shape_width $pair_finger] + 0.27}]
 set pair_row_w [expr {(2 * $pair_per_row + 2) * $pair_pitch}]
 set tail_row_w [shape_width $tail_row]
-set switch_pitch [expr {[shape_width $switch_n] + 0.6}]
+set switch_gap 0.6
 set core_w [expr {max($pair_row_w, $tail_row_w) + 1.0}]
 set middle [expr {$core_w / 2}]
 
@@ -215,15 +219,15 @@ proc column_at {side index} {
     return [expr {$core_w + $index * $column_pitch}]
 }
 
-# column nets: 1 gate, 2 output, 3 tail, 4 nbias, 5 input, 6 vss, 7 and 8 clocks
+# column nets, each with its mirror image: 1 gate, 2 output, 3 tail, 4 nbias, 5 input, 6 vss, 7 clock
 set columns {
     left 1 gate_a right 1 gate_b
     left 2 outp right 2 outn
     left 3 tail right 3 tail
-    left 4 nbias
+    left 4 nbias right 4 nbias
     left 5 inp right 5 inn
     left 6 vss right 6 vss
-    left 7 c1 left 8 c2
+    left 7 c1 right 7 c2
 }
 array set column_x {}
 foreach {side index net} $columns {
@@ -354,84 +358,141 @@ foreach pattern $pair_pattern {row_order gate_order} $track_orders {
     set y [expr {$pad_top + 0.5 + $track_pitch + 0.6}]
 }
 
-# switches: straight and cross of side a on the left, their mirror images on the right
-set switches {
-    straight_a inp c1 left
-    cross_a inn c2 left
-    cross_b inp c2 right
-    straight_b inn c1 right
+# switches: two rows of halves, dummies at both ends, each switch's halves at mirror places
+# in the two rows, so that each phase, and each side of it, has its centroid at the middle
+set switch_nets {
+    straight_a {inp c1 gate_a}
+    cross_a {inn c2 gate_a}
+    cross_b {inp c2 gate_b}
+    straight_b {inn c1 gate_b}
 }
-vss_tap $y
-set clock_tracks [dict create c2 [expr {$y + 1.0}] c1 [expr {$y + 1.0 + $track_pitch}]]
-set switch_y [expr {[dict get $clock_tracks c1] + 0.6 - [lindex [dict get $switch_n bbox] 1]}]
-set diff [dict get $switch_n diff]
-set tracks [row_tracks [expr {$switch_y + [lindex $diff 0]}] [expr {$switch_y + [lindex $diff 1]}] {inp gate inn}]
-set diff_middle [expr {$switch_y + ([lindex $diff 0] + [lindex $diff 1]) / 2}]
+set switch_rows {
+    {straight_a cross_a cross_b straight_b}
+    {straight_b cross_b cross_a straight_a}
+}
+# The second row takes its tracks in the other order, so that each side sees the same neighbours.
+set switch_track_orders {
+    {inp gate_a vss gate_b inn}
+    {inn gate_b vss gate_a inp}
+}
 
 # Under L = 0.26 um the generator puts the gate contacts alternately at the top and the bottom,
-# so each clock has a track on both sides of the row, c1 the nearer on both so that it meets
-# both inputs' tracks alike.
-set pads [dict get $switch_n pads]
-set pad_top [expr {$switch_y + [tcl::mathfunc::max {*}[lmap pad $pads {lindex $pad 3}]]}]
-set clock_top [dict create c1 [expr {$pad_top + 0.5}] c2 [expr {$pad_top + 0.5 + $track_pitch}]]
+# so each clock has a pair of tracks below and above each row. c2 lies below c1 in every pair,
+# so that each clock is the nearer one to a row edge twice.
+proc clock_pair {y} {
+    global track_pitch
+    return [dict create c2 $y c1 [expr {$y + $track_pitch}]]
+}
 
-set count [expr {[llength $switches] / 4}]
-set x0 [expr {$middle - ($count - 1) * $switch_pitch / 2}]
-set i 0
-foreach {name input on side} $switches {
-    set x [expr {$x0 + $i * $switch_pitch}]
-    set mirror [expr {$side eq "right"}]
-    place_cell switch_n $switch_n $x $switch_y $mirror
-    set stripes [dict get $switch_n stripes]
-    set pads [dict get $switch_n pads]
-    if {$mirror} {
-        set stripes [lmap stripe $stripes {expr {-$stripe}}]
-        set pads [lmap pad $pads {list [expr {-[lindex $pad 2]}] [lindex $pad 1] [expr {-[lindex $pad 0]}] [lindex $pad 3]}]
+set switch_diff [dict get $switch_n diff]
+set switch_pads [dict get $switch_n pads]
+set pad_low [tcl::mathfunc::min {*}[lmap pad $switch_pads {lindex $pad 1}]]
+set pad_high [tcl::mathfunc::max {*}[lmap pad $switch_pads {lindex $pad 3}]]
+set half_w [shape_width $switch_n]
+set dummy_half_w [expr {[shape_width $switch_dummy] / 2}]
+set switch_pitch [expr {$half_w + $switch_gap}]
+set x0 [expr {$middle - 1.5 * $switch_pitch}]
+set dummy_x [expr {$x0 - $half_w / 2 - $switch_gap - $dummy_half_w}]
+
+vss_tap $y
+set clock_bands [list [clock_pair [expr {$y + 1.0}]]]
+set switch_ys {}
+foreach row $switch_rows {
+    set below [lindex $clock_bands end]
+    set row_y [expr {[dict get $below c1] + 0.5 - $pad_low}]
+    lappend switch_ys $row_y
+    lappend clock_bands [clock_pair [expr {$row_y + $pad_high + 0.5}]]
+}
+
+# a dummy with its diffusion in line with the row's, its gate, source and drain joined in M1
+# between its diffusion and its gate contact, then to vss
+proc switch_dummy_at {x row_y tracks} {
+    global switch_dummy switch_diff
+    set diff [dict get $switch_dummy diff]
+    set row_y [expr {$row_y + [lindex $switch_diff 0] - [lindex $diff 0]}]
+    place_cell switch_dummy $switch_dummy $x $row_y
+    set stripes [dict get $switch_dummy stripes]
+    set pad [lindex [dict get $switch_dummy pads] 0]
+    set left [expr {$x + [lindex $stripes 0]}]
+    set right [expr {$x + [lindex $stripes end]}]
+    if {[lindex $pad 1] > [lindex $diff 1]} {
+        paint_rect metal1 [expr {$left - 0.115}] [expr {$row_y + [lindex $diff 1] - 0.3}] [expr {$right + 0.115}] [expr {$row_y + [lindex $pad 3] + 0.06}]
+    } else {
+        paint_rect metal1 [expr {$left - 0.115}] [expr {$row_y + [lindex $pad 1] - 0.06}] [expr {$right + 0.115}] [expr {$row_y + [lindex $diff 0] + 0.3}]
     }
-    set j 0
     foreach stripe $stripes {
-        set net [expr {$j % 2 == 0 ? $input : "gate"}]
-        via1_at [expr {$x + $stripe}] [dict get $tracks $net]
-        incr j
+        via1_at [expr {$x + $stripe}] [dict get $tracks vss]
     }
-    foreach pad $pads {
-        set pad_x [expr {$x + ([lindex $pad 0] + [lindex $pad 2]) / 2}]
-        if {$switch_y + [lindex $pad 1] > $diff_middle} {
-            gate_stub $pad_x [expr {$switch_y + [lindex $pad 1]}] [dict get $clock_top $on]
-        } else {
-            gate_stub $pad_x [expr {$switch_y + [lindex $pad 3]}] [dict get $clock_tracks $on]
+}
+
+foreach row $switch_rows order $switch_track_orders row_y $switch_ys below [lrange $clock_bands 0 end-1] above [lrange $clock_bands 1 end] {
+    set tracks [row_tracks [expr {$row_y + [lindex $switch_diff 0]}] [expr {$row_y + [lindex $switch_diff 1]}] $order]
+    set diff_middle [expr {$row_y + ([lindex $switch_diff 0] + [lindex $switch_diff 1]) / 2}]
+    switch_dummy_at $dummy_x $row_y $tracks
+    switch_dummy_at [expr {2 * $middle - $dummy_x}] $row_y $tracks
+    set i 0
+    foreach name $row {
+        lassign [dict get $switch_nets $name] input on gate
+        set x [expr {$x0 + $i * $switch_pitch}]
+        set mirror [expr {$i >= 2}]
+        place_cell switch_n $switch_n $x $row_y $mirror
+        set stripes [dict get $switch_n stripes]
+        set pads $switch_pads
+        if {$mirror} {
+            set stripes [lmap stripe $stripes {expr {-$stripe}}]
+            set pads [lmap pad $pads {list [expr {-[lindex $pad 2]}] [lindex $pad 1] [expr {-[lindex $pad 0]}] [lindex $pad 3]}]
         }
+        set j 0
+        foreach stripe $stripes {
+            set net [expr {$j % 2 == 0 ? $input : $gate}]
+            via1_at [expr {$x + $stripe}] [dict get $tracks $net]
+            incr j
+        }
+        foreach pad $pads {
+            set pad_x [expr {$x + ([lindex $pad 0] + [lindex $pad 2]) / 2}]
+            if {$row_y + [lindex $pad 1] > $diff_middle} {
+                gate_stub $pad_x [expr {$row_y + [lindex $pad 1]}] [dict get $above $on]
+            } else {
+                gate_stub $pad_x [expr {$row_y + [lindex $pad 3]}] [dict get $below $on]
+            }
+        }
+        incr i
     }
-    incr i
+    foreach net $order {
+        track_to $net [dict get $tracks $net]
+    }
 }
 
-# switch tracks: inputs to their columns, gate nodes split at the middle
-track_to inp [dict get $tracks inp]
-track_to inn [dict get $tracks inn]
-set gate_y [dict get $tracks gate]
-paint_track [expr {[lindex $column_x(gate_a) 0] - 0.25}] [expr {$middle - 0.2}] $gate_y
-join_column [lindex $column_x(gate_a) 0] $gate_y
-paint_track [expr {$middle + 0.2}] [expr {[lindex $column_x(gate_b) 0] + 0.25}] $gate_y
-join_column [lindex $column_x(gate_b) 0] $gate_y
-# The clock tracks run on past the right-hand columns as far as on the left, so that they cross
-# the gate, output and input columns of both sides alike.
-foreach net {c1 c2} {
-    foreach y [list [dict get $clock_tracks $net] [dict get $clock_top $net]] {
-        track_to $net $y
-        paint_track $core_w [expr {[column_at right 8] + 0.25}] $y
+# Both clocks' tracks run between the two clock columns, so that they cross the same columns.
+foreach band $clock_bands {
+    foreach net {c1 c2} {
+        set y [dict get $band $net]
+        paint_track [expr {[column_at left 7] - 0.25}] [expr {[column_at right 7] + 0.25}] $y
+        join_column [lindex $column_x($net) 0] $y
     }
 }
 
-# gate hold capacitors side by side above the switches, bottom plates on the vss columns, top plates to the gates
-set cap_y [expr {[dict get $clock_top c2] + 2.5}]
+# a tap above as below, so that the outermost clock tracks see the same vss track
+set y [expr {[dict get [lindex $clock_bands end] c1] + 0.5}]
+vss_tap $y
+set y [expr {$y + 0.5}]
+
+# gate hold capacitors above the switches, mirror images about the middle with their plate
+# contacts outside, bottom plates on the vss columns, top plates to the gates
+set cap_y [expr {$y + 1.5}]
 set cap_bbox [dict get $hold_cap bbox]
 set plate [dict get $hold_cap plate]
 set origin_y [expr {$cap_y - [lindex $cap_bbox 1]}]
 set gap 1.2
-foreach {net x} [list gate_a [expr {$middle - $gap / 2 - [lindex $cap_bbox 2]}] gate_b [expr {$middle + $gap / 2 - [lindex $cap_bbox 0]}]] {
-    place_cell hold_cap $hold_cap $x $origin_y
+set cap_x [expr {$middle + $gap / 2 - [lindex $cap_bbox 0]}]
+foreach {net x mirror} [list gate_a [expr {2 * $middle - $cap_x}] 1 gate_b $cap_x 0] {
+    place_cell hold_cap $hold_cap $x $origin_y $mirror
+    set plate_x [list [expr {$x + [lindex $plate 0]}] [expr {$x + [lindex $plate 2]}]]
+    if {$mirror} {
+        set plate_x [list [expr {$x - [lindex $plate 2]}] [expr {$x - [lindex $plate 0]}]]
+    }
     set column [lindex $column_x($net) 0]
-    if {$column < $x + [lindex $plate 0] + 0.5 || $column > $x + [lindex $plate 2] - 0.5} {
+    if {$column < [lindex $plate_x 0] + 0.5 || $column > [lindex $plate_x 1] - 0.5} {
         error "$net column misses its capacitor's top plate"
     }
     # M3 other than the bottom plate keeps 1.34 um from the MIM layer
@@ -445,6 +506,7 @@ foreach x $column_x(vss) {
 }
 
 # M3 columns over the heights their vias need, a column and its mirror image alike
+array set column_top {}
 foreach {side index net} $columns {
     set x [column_at $side $index]
     set ys $span($x)
@@ -453,27 +515,31 @@ foreach {side index net} $columns {
         lappend ys {*}$span($mirror)
     }
     set ys [lsort -real $ys]
+    set column_top($x) [lindex $ys end]
     paint_rect metal3 [expr {$x - $column_w / 2}] [expr {[lindex $ys 0] - 0.3}] [expr {$x + $column_w / 2}] [expr {[lindex $ys end] + 0.3}]
 }
 
-# ports
-set port_index 1
-proc column_port {name side index port_index} {
+# ports at the columns' tops, each with its mirror image; vss and nbias on both sides
+proc column_label {name side index} {
     set x [column_at $side $index]
-    set y [lindex [lsort -real $::span($x)] end]
-    add_port $name metal3 [expr {$x - 0.25}] [expr {$y - 0.2}] [expr {$x + 0.25}] [expr {$y + 0.2}] $port_index
+    set y $::column_top($x)
+    box values [fmt [expr {$x - 0.25}]]um [fmt [expr {$y - 0.2}]]um [fmt [expr {$x + 0.25}]]um [fmt [expr {$y + 0.2}]]um
+    label $name c metal3
 }
-foreach {name side index} {inp left 5 inn right 5 outp left 2 outn right 2} {
-    column_port $name $side $index $port_index
+set port_index 1
+foreach name {inp inn outp outn c1 c2 nbias vss} {
+    foreach {side index net} $columns {
+        if {$net eq $name} {
+            column_label $name $side $index
+            port make $port_index
+        }
+    }
     incr port_index
 }
-foreach {net index} {c1 7 c2 8} {
-    column_port $net left $index $port_index
-    incr port_index
-}
-column_port nbias left 4 $port_index
-incr port_index
-column_port vss left 6 $port_index
+
+# gate nets named for the matching bench
+column_label gate_a left 1
+column_label gate_b right 1
 
 save transconductor
 select top cell
