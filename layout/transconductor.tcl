@@ -537,9 +537,10 @@ foreach name {inp inn outp outn c1 c2 nbias vss} {
     incr port_index
 }
 
-# gate nets named for the matching bench
+# inner nets named for the matching bench
 column_label gate_a left 1
 column_label gate_b right 1
+column_label tail left 3
 
 save transconductor
 select top cell
