@@ -2,7 +2,7 @@
 # Run from the build folder:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc transconductor.tcl
 
-# device sizes, as in the transconductor netlist (w is the whole device's)
+# device sizes, as in the transconductor netlist (w is the whole device's, both halves of a switch)
 set pair_w 40
 set pair_l 1
 set pair_nf 4

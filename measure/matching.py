@@ -133,7 +133,8 @@ def group_distances(found, config):
             axis = members[group["axis"]]
             axis_x, _ = centroid([device for role in axis["a"] + axis["b"] for device in found[role]])
             side_b = (2 * axis_x - side_b[0], side_b[1])
-        distances[group["name"]] = math.dist(side_a, side_b)
+        # Rounded far below the drawing grid, so that a float residue of zero prints as zero.
+        distances[group["name"]] = round(math.dist(side_a, side_b), 6)
     return distances
 
 
