@@ -377,11 +377,11 @@ set switch_track_orders {
 }
 
 # Under L = 0.26 um the generator puts the gate contacts alternately at the top and the bottom,
-# so each clock has a pair of tracks below and above each row. c2 lies below c1 in every pair,
+# so each clock has a pair of tracks below and above each row. c1 lies below c2 in every pair,
 # so that each clock is the nearer one to a row edge twice.
 proc clock_pair {y} {
     global track_pitch
-    return [dict create c2 $y c1 [expr {$y + $track_pitch}]]
+    return [dict create c1 $y c2 [expr {$y + $track_pitch}]]
 }
 
 set switch_diff [dict get $switch_n diff]
@@ -399,7 +399,7 @@ set clock_bands [list [clock_pair [expr {$y + 1.0}]]]
 set switch_ys {}
 foreach row $switch_rows {
     set below [lindex $clock_bands end]
-    set row_y [expr {[dict get $below c1] + 0.5 - $pad_low}]
+    set row_y [expr {[dict get $below c2] + 0.5 - $pad_low}]
     lappend switch_ys $row_y
     lappend clock_bands [clock_pair [expr {$row_y + $pad_high + 0.5}]]
 }
@@ -473,7 +473,7 @@ foreach band $clock_bands {
 }
 
 # a tap above as below, so that the outermost clock tracks see the same vss track
-set y [expr {[dict get [lindex $clock_bands end] c1] + 0.5}]
+set y [expr {[dict get [lindex $clock_bands end] c2] + 0.5}]
 vss_tap $y
 set y [expr {$y + 0.5}]
 
