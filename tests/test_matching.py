@@ -130,3 +130,54 @@ def test_empty_list_and_unknown_cell_fail(tmp_path):
 def test_not_a_number_fails():
     with pytest.raises(MeasureError):
         matching.parse_devices("mos nfet_01v8_lvt nan 1 0 0 1 10 vss vss vss\n")
+
+
+# GDS reader
+def write_gds(path):
+    """Two nfet fingers in one diffusion, the second under lvtn, and a MIM capacitor, each net labelled."""
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("demo")
+
+    def box(layer, x0, y0, x1, y1):
+        cell.shapes(layout.layer(*layer)).insert(db.DBox(x0, y0, x1, y1))
+
+    def label(layer, text, x, y):
+        cell.shapes(layout.layer(*layer)).insert(db.DText(text, x, y))
+
+    box((65, 20), 0, 0, 3, 2)
+    box((66, 20), 1.0, -0.2, 1.15, 2.6)
+    box((66, 20), 2.0, -0.2, 2.15, 2.6)
+    box((125, 44), 1.8, -0.5, 2.4, 2.5)
+    for x, net in ((0.5, "outp"), (1.575, "tail"), (2.575, "outn")):
+        box((66, 44), x - 0.085, 0.915, x + 0.085, 1.085)
+        box((67, 20), x - 0.15, 0.8, x + 0.15, 1.2)
+        label((67, 5), net, x, 1.0)
+    for x, net in ((1.075, "gate_a"), (2.075, "gate_b")):
+        box((66, 44), x - 0.06, 2.35, x + 0.06, 2.52)
+        box((67, 20), x - 0.1, 2.3, x + 0.1, 2.6)
+        label((67, 5), net, x, 2.45)
+    box((70, 20), 10, 0, 16, 6)
+    box((89, 44), 11, 1, 15, 5)
+    box((70, 44), 12.8, 2.8, 13.2, 3.2)
+    box((71, 20), 12, 2, 14, 4)
+    label((71, 5), "gate_a", 13, 3)
+    label((70, 5), "vss", 10.5, 0.5)
+    layout.write(str(path))
+
+
+def test_gds_reader_finds_fingers_models_and_nets(tmp_path):
+    gds = tmp_path / "demo.gds"
+    write_gds(gds)
+    devices = sorted(matching.layout_devices(str(gds), "demo"), key=lambda device: device.box[0])
+    assert [(device.kind, device.model, device.gate, sorted(device.nets)) for device in devices] == [
+        ("mos", "nfet_01v8", "gate_a", ["outp", "tail"]),
+        ("mos", "nfet_01v8_lvt", "gate_b", ["outn", "tail"]),
+        ("cap", "cap_mim_m3_1", "-", ["gate_a", "vss"]),
+    ]
+    assert devices[0].width == pytest.approx(2.0)
+    assert devices[0].length == pytest.approx(0.15)
+    assert devices[1].box == pytest.approx((2.0, 0.0, 2.15, 2.0))
+    assert devices[2].box == pytest.approx((11, 1, 15, 5))
