@@ -101,11 +101,13 @@ The common-mode feedback senses the midpoint cm of the feedback network and sets
 | offset_dac | `netlist/offset_dac.spice` | two complementary 10-bit R-2R ladders, sign, gain and enable logic; the gain shift is made of transmission-gate multiplexers |
 | novrip | `netlist/novrip.spice` | novrip_core, the instances above with Gm2's inputs and the CMFB input as ports of their own, and novrip, which joins them to the feedback network |
 
-The drawn transconductor measures 39.2 by 75.1 um (2,946 um², from `signoff run signoff/transconductor.toml`).
+The drawn transconductor measures 37.2 by 77.4 um (2,883 um², from `signoff run signoff/transconductor.toml` on commit fed0f65).
 
 ![Input transconductor layout](doc/plots/transconductor_layout.png)
 
-The pair is drawn in two rows, D A B B A D over D B A A B D, with dummies at both ends of each row, the tail in four rows of five fingers below it, and the switches of each phase placed as mirror images about the centre line, under the two hold capacitors.
+The input chopper sits under the two hold capacitors as two rows of switch halves, D Sa Ca Cb Sb D over D Sb Cb Ca Sa D, where S is a c1 (straight) switch, C a c2 (cross) switch, and a and b the gate each one drives. Each phase's two sides and the two phases therefore share one centroid, and every switch finger has a like neighbour or a dummy. The pair below is drawn the same way in two rows, D A B B A D over D B A A B D, and the tail fills four rows of five fingers under it. The hold capacitors are mirror images about the centre line, the two clocks are routed alike, and every pin has its mirror image, so that a folded cascode can be placed beside the cell.
+
+`measure/matching.py` reads the fingers and capacitor plates of the drawn cell from its GDS, with their nets, and the transconductor's configuration holds its figures as rows of our own. On commit fed0f65 every centroid distance reads 0 um, no matched finger has a bare side, and the extracted gates differ by 0.024% (58.97 against 58.96 fF). A planted fault that turns both pair rows into A A B B (centroids 3.7 um apart) passes DRC, LVS and extraction, and is caught by the pair's centroid row.
 
 | Port | Direction | Meaning |
 |---|---|---|

@@ -151,7 +151,7 @@ The offset DAC's correction at the input at tt over every code, sign and gain, f
 
 ![Input transconductor layout](plots/transconductor_layout.png)
 
-The drawn core, the input transconductor (chopper, LVT pair in common-centroid with dummies, tail), 39.2 by 75.1 um. Gm1 and Gm2 are two instances of it.
+The drawn core, the input transconductor (chopper and LVT pair, each in common-centroid with dummies, tail), 37.2 by 77.4 um. Gm1 and Gm2 are two instances of it.
 
 ## Offset DAC
 
