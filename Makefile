@@ -13,7 +13,7 @@ VENV ?= build/venv
 PYTHON := $(CURDIR)/$(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup pytest signoff test main sim clean recorded crossings plots psrr_floor drift sweep
+.PHONY: setup pytest signoff test main sim clean recorded crossings plots psrr_floor psrr_seeds drift sweep
 
 setup: $(VENV)/ready
 
@@ -75,8 +75,12 @@ recorded: setup layout
 
 # each block's shortest bench at the crossings of the ranges, and the function at fs, cold, 2.0 V
 crossings: setup layout
-	-signoff sim -j 4 runs/recorded.toml stab loops noise supply --corner ss_hot_low,ff_cold_high,slow_cold_2v0,fast_hot_1v6 --samples 0 --out build/runs/crossings
+	-signoff sim -j 2 runs/recorded.toml stab loops noise supply --corner ss_hot_low,ff_cold_high,slow_cold_2v0,fast_hot_1v6,sf_cold_low --samples 0 --out build/runs/crossings
 	signoff sim runs/recorded.toml fn --corner fs_cold_high --samples 0 --out build/runs/fs_cold_high
+
+# the PSRR bench over six mismatch seeds at tt
+psrr_seeds: setup
+	signoff sim -j 2 runs/recorded.toml psrr_seeds --corner tt --samples 6 --out build/runs/psrr_seeds
 
 # the PSRR bench's numerical floor: the same run at ten times tighter reltol
 psrr_floor: setup
