@@ -81,6 +81,15 @@ def integrator_ripple(vos_int, gain, k):
     return TRIANGLE_FUNDAMENTAL * abs(vos_int) / (gain * k)
 
 
+def summing_offset(current, cs, f=F_CHOP):
+    """A DC current into the summing nodes (into sum_p less into sum_n) as an offset added to Vos_int.
+
+    Over a period CH4 moves 4*Cs*Vos_int of charge between the summing nodes, and the
+    loop must bring the same charge through Cs for a steady integrator.
+    """
+    return current / (4 * f * cs)
+
+
 def running_ripple(vos_int, ios, beta, gm2, cm, gain, loop, f=F_CHOP):
     """Ripple with the loop running: the integrator's term plus the held ripple over L, both at their worst phase."""
     k = shrink_k(shaping_x(beta, gm2, cm, f))

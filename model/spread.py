@@ -13,24 +13,33 @@ from measure.waveform import MeasureError
 from model import novrip
 
 # Parameters that mismatch moves; the others are taken at their mean over the runs.
-DRAWN = ["ios_chopped", "ios_unchopped", "vos_int"]
+DRAWN = ["ios_chopped", "ios_unchopped", "vos_int", "summing_current"]
+RUNNING = ["summing_current", "gap_charge_1", "gap_charge_2", "duty_error"]
 
 
 def run_parameters(folder):
-    """Every parameter file of one corner's model runs (SPEC/model/CORNER_sample_N/parameters.json)."""
+    """Every run of one corner's model bench (SPEC/model/CORNER_sample_N/): its parameters with its running record's values."""
     paths = sorted(glob.glob(os.path.join(folder, "spec", "model", "*", "parameters.json")))
     if len(paths) < 3:
         raise MeasureError(f"{folder}: {len(paths)} model runs, at least 3 are needed for a spread")
-    return [novrip.read_parameters(path) for path in paths]
+    runs = []
+    for path in paths:
+        run = novrip.read_parameters(path)
+        run.update(novrip.read_values(os.path.join(os.path.dirname(path), "running.json"), RUNNING))
+        runs.append(run)
+    return runs
 
 
 def spreads(runs):
     """Mean parameters, and the sigma about zero of the chopped and unchopped offset currents and of Vos_int."""
-    mean = {name: float(np.mean([run[name] for run in runs])) for name in novrip.PARAMETERS}
+    mean = {name: float(np.mean([run[name] for run in runs])) for name in [*novrip.PARAMETERS, "duty_error"]}
+    # the gap charges' sign is dropped by the offset term, so their magnitudes are averaged
+    mean["gap_charge"] = float(np.mean([(abs(run["gap_charge_1"]) + abs(run["gap_charge_2"])) / 2 for run in runs]))
     samples = {
         "ios_chopped": [(run["ios_phase1"] - run["ios_phase2"]) / 2 for run in runs],
         "ios_unchopped": [(run["ios_phase1"] + run["ios_phase2"]) / 2 for run in runs],
         "vos_int": [run["vos_int"] for run in runs],
+        "summing_current": [run["summing_current"] for run in runs],
     }
     # Mismatch has zero mean, so the sigma is taken about zero.
     sigma = {name: math.sqrt(np.mean(np.square(values))) for name, values in samples.items()}
@@ -47,7 +56,7 @@ def draw(mean, sigma, count, seed):
         parameters["ios_phase1"] = unchopped + chopped
         parameters["ios_phase2"] = unchopped - chopped
         parameters["vos_int"] = drawn["vos_int"][index]
-        yield parameters
+        yield parameters, drawn["summing_current"][index]
 
 
 def summary(values):
@@ -58,13 +67,13 @@ def summary(values):
 def corner_record(folder, count, seed):
     runs = run_parameters(folder)
     mean, sigma = spreads(runs)
-    figures = [novrip.figures(parameters) for parameters in draw(mean, sigma, count, seed)]
-    return {
-        "runs": len(runs),
-        "sigma": sigma,
-        "offset": summary([figure["offset_uv"] for figure in figures]),
-        "ripple": summary([figure["ripple_uv"] for figure in figures]),
-    }
+    offsets, ripples = [], []
+    for parameters, current in draw(mean, sigma, count, seed):
+        held = {name: parameters[name] for name in novrip.PARAMETERS}
+        ripples.append(novrip.figures(held, current)["ripple_uv"])
+        gap = mean["gap_charge"]
+        offsets.append(novrip.offset_figures(held, gap, gap, mean["duty_error"])["offset_uv"])
+    return {"runs": len(runs), "sigma": sigma, "offset": summary(offsets), "ripple": summary(ripples)}
 
 
 def main(argv):

@@ -7,7 +7,6 @@ from measure.waveform import MeasureError
 from model import equations as eq
 from model import novrip
 
-CASE = "tests/cases/model/parameters_tt_sample_2.json"
 
 
 def test_one_microamp_into_ten_picofarads_is_half_a_volt():
@@ -84,45 +83,72 @@ def test_pair_noise_known_value():
     assert eq.noise_estimate({"a": 3e-9, "b": 4e-9}) == pytest.approx(6e-9)
 
 
-def test_miller_capacitor_halved_on_one_side():
-    assert novrip.differential(10e-12, 10e-12) == pytest.approx(10e-12)
-    assert novrip.differential(10e-12, 5e-12) == pytest.approx(20e-12 / 3)
-    assert novrip.differential(5e-12, 10e-12) == novrip.differential(10e-12, 5e-12)
+def test_miller_stage_gain_takes_its_share_of_the_current():
+    assert novrip.miller_gm(2e-4, 9.0) == pytest.approx(1.8e-4)
+    assert novrip.miller_gm(2e-4, 1e9) == pytest.approx(2e-4)
 
 
-def read_case():
-    with open(CASE) as handle:
-        return json.load(handle)
+def test_summing_current_as_an_offset():
+    # 2 pA into sum_p against 1 pF at 50 kHz: 2e-12 / (4 * 50e3 * 1e-12) = 10 uV
+    assert eq.summing_offset(2e-12, 1e-12) == pytest.approx(10e-6)
+    assert eq.summing_offset(-2e-12, 1e-12) == pytest.approx(-10e-6)
 
 
-def test_recorded_parameters_give_the_recorded_figures():
-    # tt sample 2 of the model bench: gain 39.9867 dB, held ripple 44.4803 uV, ripple 1.4586 uV
-    figures = novrip.figures(novrip.read_parameters(CASE))
-    assert figures["gain_db"] == pytest.approx(39.9867, abs=1e-3)
-    assert figures["held_ripple_uv"] == pytest.approx(44.4803, rel=1e-4)
-    assert figures["ripple_uv"] == pytest.approx(1.4586, rel=1e-4)
-    assert figures["cm_pf"] == pytest.approx(9.8416, rel=1e-4)
+# Worked by hand: x = 0.01 * 2e-4 / (4 * 50e3 * 10e-12) = 1, k = tanh(1) = 0.76159; held
+# ripple 4/pi * 1e-7 / 2e-6 / |1 + j*pi/2| / 100 = 341.88 uV; L = k * 5e-6 * 1e7 / 2e-6 =
+# 145.59 dB; the servo's -2 pA is 2 pA into the nodes, 10 uV over 4 * 50e3 * 1 pF, so the
+# running ripple is 0.81057 * 110 uV / (100 * 0.76159) = 1.17074 uV, and tau is
+# 10 pF * 10 pF / (k * 1 pF * 5 uS) = 26.26 us.
+HAND = {
+    "temp_c": 27.0, "gm1": 2e-4, "gm2": 2e-4, "beta": 0.01, "loop_gain": 1e12, "cm": 10e-12, "a_out": 1e12,
+    "cs_p": 1e-12, "cs_n": 1e-12, "cint_p": 10e-12, "cint_n": 10e-12, "ios_phase1": 1e-7, "ios_phase2": -1e-7,
+    "vos_int": 1e-4, "gm5": 5e-6, "a_int": 1e7,
+}
+
+
+def test_figures_of_a_set_worked_by_hand():
+    figures = novrip.figures(dict(HAND), -2e-12)
+    assert figures["gain_db"] == pytest.approx(40.0, abs=1e-6)
+    assert figures["x"] == pytest.approx(1.0)
+    assert figures["k"] == pytest.approx(0.76159, rel=1e-4)
+    assert figures["held_ripple_uv"] == pytest.approx(341.88, rel=1e-4)
+    assert figures["rrl_loop_gain_db"] == pytest.approx(145.59, abs=0.01)
+    assert figures["summing_offset_uv"] == pytest.approx(10.0)
+    assert figures["ripple_uv"] == pytest.approx(1.17074, rel=1e-4)
+    assert figures["tau_us"] == pytest.approx(26.26, rel=1e-3)
+    assert "ripple_uv" not in novrip.figures(dict(HAND))
 
 
 def test_swapped_phase_moves_the_current_from_ripple_to_offset():
-    parameters = read_case()
+    parameters = dict(HAND)
     chopped = novrip.figures(parameters)
+    offsets = novrip.offset_figures(parameters, 1e-15, 1e-15, 0.005)
     parameters["ios_phase2"] = -parameters["ios_phase2"]
     unchopped = novrip.figures(parameters)
     assert unchopped["held_ripple_uv"] < chopped["held_ripple_uv"] / 100
-    assert abs(unchopped["offset_unchopped_uv"]) > 100 * abs(chopped["offset_unchopped_uv"])
+    # 1e-7 A over gm1 = 2e-4 is 500 uV
+    assert novrip.offset_figures(parameters, 1e-15, 1e-15, 0.005)["offset_unchopped_uv"] == pytest.approx(500.0)
+    assert abs(offsets["offset_unchopped_uv"]) < 1e-6
 
 
-def test_doubled_miller_capacitors_move_the_model():
-    parameters = read_case()
-    nominal = novrip.figures(parameters)
-    parameters["cm_p"] *= 2
-    parameters["cm_n"] *= 2
-    doubled = novrip.figures(parameters)
-    assert doubled["cm_pf"] == pytest.approx(2 * nominal["cm_pf"])
-    assert doubled["x"] == pytest.approx(nominal["x"] / 2)
-    assert doubled["tau_us"] > 1.5 * nominal["tau_us"]
-    assert doubled["held_ripple_uv"] < nominal["held_ripple_uv"]
+def test_offset_terms_worked_by_hand():
+    offsets = novrip.offset_figures(dict(HAND), 1e-15, -3e-15, 0.005)
+    # mean gap charge 2 fC: 2 * 50e3 * 2e-15 / 2e-4 = 1 uV
+    assert offsets["offset_gap_uv"] == pytest.approx(1.0)
+    # the integrator's 0.81057 * 100 uV / (100 * 0.76159) = 1.06431 uV, times 0.005
+    assert offsets["offset_integrator_uv"] == pytest.approx(1.06431e-2 * 0.5, rel=1e-4)
+
+
+def test_doubled_or_halved_miller_capacitance_moves_the_model():
+    nominal = novrip.figures(dict(HAND), -2e-12)
+    for factor, held, running in ((2.0, 0.565, 0.824), (0.5, 1.464, 1.580)):
+        parameters = dict(HAND, cm=HAND["cm"] * factor)
+        changed = novrip.figures(parameters, -2e-12)
+        assert changed["cm_pf"] == pytest.approx(10 * factor)
+        assert changed["x"] == pytest.approx(1 / factor)
+        # against 34.19 mV, x of 0.5: 4/pi * 0.05 / |1 + j*pi| = 19.31 mV at the output; x of 2: 4/pi * 0.05 / |1 + j*pi/4| = 50.06 mV
+        assert changed["held_ripple_uv"] / nominal["held_ripple_uv"] == pytest.approx(held, abs=0.01)
+        assert changed["ripple_uv"] / nominal["ripple_uv"] == pytest.approx(running, abs=0.01)
 
 
 def test_missing_parameter_file_fails(tmp_path):
@@ -139,27 +165,43 @@ def test_garbled_parameter_file_fails(tmp_path):
 
 @pytest.mark.parametrize(
     "name, value",
-    [("cm_p", 0.0), ("gm2", -1e-4), ("vos_int", float("nan")), ("beta", "0.01"), ("a_int", True)],
+    [("cm", 0.0), ("a_out", -1.0), ("gm2", -1e-4), ("vos_int", float("nan")), ("beta", "0.01"), ("a_int", True)],
 )
 def test_bad_parameter_value_fails(name, value):
-    parameters = read_case()
+    parameters = dict(HAND)
     parameters[name] = value
     with pytest.raises(MeasureError):
         novrip.figures(parameters)
 
 
 def test_missing_or_unknown_parameter_fails():
-    parameters = read_case()
+    parameters = dict(HAND)
     del parameters["gm5"]
     with pytest.raises(MeasureError):
         novrip.figures(parameters)
-    parameters = read_case()
+    parameters = dict(HAND)
     parameters["gm6"] = 1e-6
     with pytest.raises(MeasureError):
         novrip.figures(parameters)
 
 
-def test_written_parameters_read_back(tmp_path):
-    path = str(tmp_path / "parameters.json")
-    novrip.write_parameters(path, read_case())
-    assert novrip.read_parameters(path) == pytest.approx(read_case())
+def test_written_parameters_give_the_figures_worked_by_hand(tmp_path):
+    path = tmp_path / "parameters.json"
+    novrip.write_parameters(str(path), HAND)
+    assert json.loads(path.read_text())["cm"] == 10e-12
+    figures = novrip.figures(novrip.read_parameters(str(path)), -2e-12)
+    assert figures["held_ripple_uv"] == pytest.approx(341.88, rel=1e-4)
+    assert figures["ripple_uv"] == pytest.approx(1.17074, rel=1e-4)
+
+
+def test_values_record_refuses_a_missing_name_or_number(tmp_path):
+    path = tmp_path / "running.json"
+    novrip.write_values(str(path), {"summing_current": -2e-12})
+    assert novrip.read_values(str(path), ["summing_current"]) == {"summing_current": -2e-12}
+    with pytest.raises(MeasureError):
+        novrip.read_values(str(path), ["duty_error"])
+    path.write_text('{"summing_current": "x"}')
+    with pytest.raises(MeasureError):
+        novrip.read_values(str(path), ["summing_current"])
+    with pytest.raises(MeasureError):
+        novrip.write_values(str(path), {"summing_current": float("nan")})

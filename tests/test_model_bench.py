@@ -7,15 +7,26 @@ from measure.waveform import MeasureError
 from model import bench
 
 NETLIST = """* cells
-.subckt output_stage op on outp outn pbias vdd vss
-xmiller_p miller_p outp sky130_fd_pr__cap_mim_m3_1 w=70 l=70 $ 10 pF
-xmiller_n miller_n outn sky130_fd_pr__cap_mim_m3_1 w=35 l=70
-.ends
 .subckt ripple_loop outp outn fp fn d db rrl_en bias_ok nbias vdd vss
 xsense_p outp sense_p sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xsense_n outn sense_n sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xintegrate_p int_p sum_n sky130_fd_pr__cap_mim_m3_1 w=71 l=71
 xintegrate_n int_n sum_p sky130_fd_pr__cap_mim_m3_1 w=71 l=71
+xchop_pp_n sense_p d sum_p vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+cw_sense_p sense_p vss 10f
+.ends
+"""
+
+# the same cell as an extraction gives it: devices renamed, parasitics added between the same nets
+EXTRACTED = """* cells
+.subckt ripple_loop outp outn fp fn d db rrl_en bias_ok nbias vdd vss
+X0 outp sense_p sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+X1 sense_n outn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+X2 int_p sum_n sky130_fd_pr__cap_mim_m3_1 w=71 l=71
+X3 int_n sum_p sky130_fd_pr__cap_mim_m3_1 w=71 l=71
+C0 sense_p outp 12.5f
+C1 int_p sum_n 3.1f
+C2 sense_p vss 40f
 .ends
 """
 
@@ -42,6 +53,17 @@ def test_ripple_deck_refuses_a_changed_chop_deck():
         bench.ripple_deck(chop_text().replace("ph1 ph2 vdd 0", "ph1 ph2 0 0"))
 
 
+def test_running_deck_stops_at_the_step_and_saves_the_summing_nodes():
+    deck = bench.running_deck(chop_text())
+    instance = [line for line in deck.splitlines() if line.startswith("xdut ")][0].split()
+    assert instance[bench.RRL_EN_FIELD] == "vdd"
+    assert "tran 20n 1.4m 0 100n" in deck
+    assert "v(xdut.xcore.xrrl.sum_p) v(xdut.xcore.xrrl.sum_n)" in deck
+    assert "wrdata running.txt vod summing" in deck
+    with pytest.raises(MeasureError):
+        bench.running_deck(chop_text().replace("save ", "* save "))
+
+
 def test_run_files_replace_the_title_and_make_includes_absolute():
     deck = bench.with_run_files("title\n.include netlist/novrip.spice\nr1 a 0 1k\n", "/h.spice", "/c.spice", "new title")
     lines = deck.splitlines()
@@ -50,31 +72,44 @@ def test_run_files_replace_the_title_and_make_includes_absolute():
     assert "title" not in lines[1:]
 
 
-def test_capacitors_come_from_the_netlist():
+def test_capacitors_are_found_by_their_nets():
     devices = bench.capacitor_devices(NETLIST)
-    assert devices["cm_p"] == "sky130_fd_pr__cap_mim_m3_1 w=70 l=70"
-    assert devices["cm_n"] == "sky130_fd_pr__cap_mim_m3_1 w=35 l=70"
-    assert devices["cint_n"] == "sky130_fd_pr__cap_mim_m3_1 w=71 l=71"
+    assert devices["cs_p"] == [("x", "sky130_fd_pr__cap_mim_m3_1 w=22 l=22")]
+    assert devices["cint_n"] == [("x", "sky130_fd_pr__cap_mim_m3_1 w=71 l=71")]
 
 
-def test_missing_or_doubled_capacitor_fails():
+def test_extracted_names_and_parasitics_are_summed_by_net():
+    devices = bench.capacitor_devices(EXTRACTED)
+    assert devices["cs_p"] == [("x", "sky130_fd_pr__cap_mim_m3_1 w=22 l=22"), ("c", "12.5f")]
+    assert devices["cs_n"] == [("x", "sky130_fd_pr__cap_mim_m3_1 w=22 l=22")]
+    assert devices["cint_p"] == [("x", "sky130_fd_pr__cap_mim_m3_1 w=71 l=71"), ("c", "3.1f")]
+
+
+def test_missing_capacitor_or_cell_fails():
     with pytest.raises(MeasureError):
-        bench.capacitor_devices(NETLIST.replace("xmiller_n", "xcomp_n"))
-    with pytest.raises(MeasureError):
-        bench.capacitor_devices(NETLIST.replace("xsense_n", "xsense_p"))
+        bench.capacitor_devices(NETLIST.replace("xsense_n outn sense_n", "xsense_n outn sense_x"))
     with pytest.raises(MeasureError):
         bench.capacitor_devices(NETLIST.replace(".subckt ripple_loop", ".subckt ripple"))
 
 
-def test_held_deck_places_every_capacitor():
+def test_held_deck_sums_each_group():
     with open(bench.HELD_DECK) as handle:
         template = handle.read()
-    deck = bench.held_deck(template, bench.capacitor_devices(NETLIST))
-    assert "xcap_cm_n cap_cm_n 0 sky130_fd_pr__cap_mim_m3_1 w=35 l=70" in deck
-    assert "wrdata capacitors_{$phase}.txt cm_p cm_n cs_p cs_n cint_p cint_n" in deck
+    deck = bench.held_deck(template, bench.capacitor_devices(EXTRACTED))
+    assert "xcap_cs_p_0 cap_cs_p_0 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22" in deck
+    assert "ccap_cs_p_1 cap_cs_p_1 0 12.5f" in deck
+    assert "let cs_p = (mag(i(vcap_cs_p_0)) + mag(i(vcap_cs_p_1))) / (2 * pi * frequency)" in deck
+    assert "wrdata capacitors_{$phase}.txt cs_p cs_n cint_p cint_n" in deck
     assert "CAPACITOR" not in deck
     with pytest.raises(MeasureError):
         bench.held_deck(template.replace("CAPACITORS\n", ""), bench.capacitor_devices(NETLIST))
+
+
+def test_held_deck_levels_match_the_reader():
+    with open(bench.HELD_DECK) as handle:
+        template = handle.read()
+    levels = [line.split()[2:] for line in template.splitlines() if line.startswith("foreach shift")]
+    assert levels == [bench.SUMMING_SHIFTS]
 
 
 def write(folder, name, header, rows):
@@ -82,21 +117,24 @@ def write(folder, name, header, rows):
     (folder / name).write_text("\n".join(lines) + "\n")
 
 
-def held_records(folder, vfb=(1e-3, -0.8e-3)):
-    """Records of a circuit with Cm = 10 pF, gm1 = 2e-4, gm2 = 1.8e-4, beta = 0.01, gm5 = 6e-6, A_int = 1e4."""
-    cm, beta = 10e-12, 0.01
+def held_records(folder, vfb=(1e-3, -0.8e-3), cm=10e-12):
+    """Records of a circuit with gm1 = 2e-4, gm2 = 1.8e-4, beta = 0.01, a_out = 20, gm5 = 6e-6, A_int = 1e4 and the given Cm."""
+    beta = 0.01
     freqs = [10.0, 100.0, 1000.0]
-    write(folder, "capacitors_1.txt", ["frequency", "cm_p", "cm_n", "cs_p", "cs_n", "cint_p", "cint_n"],
-          [[f, cm, cm, 1e-12, 1e-12, 10e-12, 10e-12] for f in freqs])
+    write(folder, "capacitors_1.txt", ["frequency", "cs_p", "cs_n", "cint_p", "cint_n"],
+          [[f, 1e-12, 1e-12, 10e-12, 10e-12] for f in freqs])
     for phase, feedback in zip((1, 0), vfb):
         write(folder, f"held_{phase}.txt", ["vdd", "vod", "vfb"], [[1.8, feedback / beta, feedback]])
-        write(folder, f"forward_{phase}.txt", ["frequency", "forward", "ratio"],
-              [[f, 2e-4 / (2 * math.pi * f * cm), beta] for f in freqs])
+        write(folder, f"ratio_{phase}.txt", ["frequency", "ratio", "stage"], [[f, beta, 20.0] for f in freqs])
+        write(folder, f"gm1_{phase}.txt", ["frequency", "gm1"], [[f, 2e-4] for f in freqs])
+        write(folder, f"gm2_{phase}.txt", ["frequency", "gm2"], [[f, 1.8e-4] for f in freqs])
         write(folder, f"loop_{phase}.txt", ["frequency", "loop"],
               [[f, beta * 1.8e-4 / (2 * math.pi * f * cm) if f > 10 else 500.0] for f in freqs])
+        write(folder, f"miller_{phase}.txt", ["frequency", "miller"], [[f, cm] for f in (1e3, 1e4, 1e5)])
     write(folder, "integrator_offset.txt", ["vdd", "summing", "integrated"], [[1.8, -0.1e-3, 0.1e-3]])
-    write(folder, "nulling.txt", ["frequency", "integrator_gain", "zero", "transfer"],
-          [[f, 1e4, 0.0, 6e-6 / (2 * math.pi * f * cm)] for f in [0.1, 1.0, 10.0, 100.0, 1000.0]])
+    write(folder, "integrator_gain.txt", ["frequency", "integrator_gain", "zero"],
+          [[f, 1e4, 0.0] for f in [0.1, 1.0, 10.0, 100.0, 1000.0]])
+    write(folder, "gm5.txt", ["frequency", "gm5"], [[f, 6e-6] for f in freqs])
 
 
 def test_parameters_from_known_records(tmp_path):
@@ -105,6 +143,8 @@ def test_parameters_from_known_records(tmp_path):
     assert values["gm1"] == pytest.approx(2e-4)
     assert values["gm2"] == pytest.approx(1.8e-4)
     assert values["beta"] == pytest.approx(0.01)
+    assert values["a_out"] == pytest.approx(20.0)
+    assert values["cm"] == pytest.approx(10e-12)
     assert values["loop_gain"] == pytest.approx(500.0)
     assert values["gm5"] == pytest.approx(6e-6)
     assert values["a_int"] == pytest.approx(1e4)
@@ -112,6 +152,15 @@ def test_parameters_from_known_records(tmp_path):
     # phase 1 is read from held_1, phase 2 from held_0, signs kept
     assert values["ios_phase1"] == pytest.approx(1.8e-4 * 1e-3)
     assert values["ios_phase2"] == pytest.approx(-1.8e-4 * 0.8e-3)
+
+
+def test_transconductances_do_not_go_through_the_miller_capacitance(tmp_path):
+    held_records(tmp_path, cm=20e-12)
+    values = bench.held_parameters(str(tmp_path), 27.0)
+    assert values["cm"] == pytest.approx(20e-12)
+    assert values["gm1"] == pytest.approx(2e-4)
+    assert values["gm2"] == pytest.approx(1.8e-4)
+    assert values["gm5"] == pytest.approx(6e-6)
 
 
 def test_phases_in_the_other_order(tmp_path):
@@ -123,16 +172,91 @@ def test_phases_in_the_other_order(tmp_path):
 
 def test_missing_record_fails(tmp_path):
     held_records(tmp_path)
-    (tmp_path / "loop_0.txt").unlink()
+    (tmp_path / "ratio_0.txt").unlink()
     with pytest.raises(MeasureError):
         bench.held_parameters(str(tmp_path), 27.0)
 
 
 def test_record_without_the_test_frequency_fails(tmp_path):
     held_records(tmp_path)
-    write(tmp_path, "nulling.txt", ["frequency", "integrator_gain", "zero", "transfer"], [[0.1, 1e4, 0, 1.0], [1.0, 1e4, 0, 1.0]])
+    write(tmp_path, "gm5.txt", ["frequency", "gm5"], [[10.0, 6e-6], [100.0, 6e-6]])
     with pytest.raises(MeasureError):
         bench.held_parameters(str(tmp_path), 27.0)
+
+
+def summing_records(folder, levels, currents):
+    for shift, level, current in zip(bench.SUMMING_SHIFTS, levels, currents):
+        write(folder, f"summing_{shift}.txt", ["vdd", "summing", "leak"], [[1.8, level, current]])
+
+
+def test_summing_current_between_levels_in_either_order(tmp_path):
+    levels = [0.79, 0.80, 0.81, 0.82, 0.83, 0.84, 0.85]
+    currents = [8e-12, 4e-12, 0.0, -5e-12, -10e-12, -16e-12, -22e-12]
+    summing_records(tmp_path, levels, currents)
+    assert bench.summing_current(str(tmp_path), 0.815) == pytest.approx(-2.5e-12)
+    summing_records(tmp_path, levels[::-1], currents[::-1])
+    assert bench.summing_current(str(tmp_path), 0.815) == pytest.approx(-2.5e-12)
+    with pytest.raises(MeasureError):
+        bench.summing_current(str(tmp_path), 0.86)
+    (tmp_path / "summing_0.txt").unlink()
+    with pytest.raises(MeasureError):
+        bench.summing_current(str(tmp_path), 0.815)
+
+
+def test_running_ripple_of_a_known_triangle(tmp_path):
+    # 20 mV triangle over the window at a gain of 100: 8/pi^2 * 20 mV / 100 = 162.1 uV
+    t = np.linspace(0.0, 1.4e-3, 140001)
+    triangle = 4 * np.abs((t * bench.equations.F_CHOP) % 1.0 - 0.5) - 1
+    vod = 0.02 * triangle * (1 + 4 * np.exp(-t / 0.1e-3)) + 1e-3
+    summing = 0.80 + 0.01 * (t / 1.4e-3)
+    write(tmp_path, "running.txt", ["time", "vod", "summing"], np.column_stack([t, vod, summing]))
+    figures = bench.running_ripple(str(tmp_path), 100.0)
+    assert figures["ripple_uv"] == pytest.approx(0.02 * 8 / math.pi**2 / 100 * 1e6, rel=1e-3)
+    assert figures["offset_uv"] == pytest.approx(10.0, rel=1e-3)
+    assert figures["summing_v"] == pytest.approx(0.80 + 0.01 * 1.3 / 1.4, rel=1e-4)
+    assert figures["summing_drift_mv"] == pytest.approx(10 * 0.16 / 1.4, rel=1e-2)
+    # the envelope is within 2 uV, 2e-4 of the output, after 0.1 ms * ln(4 * 20 mV / 0.2 mV)
+    assert 0.6 < figures["settle_ms"] < 0.64
+
+
+def test_gap_charges_from_the_log(tmp_path):
+    (tmp_path / "gap_charge.log").write_text("gap_charge_1        =  7.83216e-17\ngap_charge_2        =  -7.28e-16\n")
+    assert bench.measure_log(str(tmp_path), "gap_charge", ["gap_charge_1", "gap_charge_2"]) == {
+        "gap_charge_1": 7.83216e-17, "gap_charge_2": -7.28e-16}
+    (tmp_path / "gap_charge.log").write_text("gap_charge_1        =  7.83216e-17\nmeas gap_charge_2 failed\n")
+    with pytest.raises(MeasureError):
+        bench.measure_log(str(tmp_path), "gap_charge", ["gap_charge_1", "gap_charge_2"])
+
+
+def test_clock_gap_and_period_of_the_fixture():
+    gap, period = bench.clock_timing()
+    assert gap == pytest.approx(50e-9)
+    assert period == pytest.approx(20e-6)
+
+
+def test_clock_fixture_without_a_gap_fails(tmp_path):
+    path = tmp_path / "clocks.inc"
+    path.write_text("vph1 ph1u 0 pulse(0 1 0 5n 5n 9.9u 20u)\n")
+    with pytest.raises(MeasureError):
+        bench.clock_timing(str(path))
+
+
+def test_spice_numbers():
+    assert bench.spice_number("50n") == pytest.approx(50e-9)
+    assert bench.spice_number("20u") == pytest.approx(20e-6)
+    assert bench.spice_number("1.5meg") == pytest.approx(1.5e6)
+    with pytest.raises(MeasureError):
+        bench.spice_number("{10u-gap}")
+
+
+def test_header_at_the_noise_row_temperature(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".option seed=1\n.temp 27\n.param vdd=1.8\n")
+    path = bench.temperature_header(str(header), str(tmp_path), 125.0)
+    assert open(path).read() == ".option seed=1\n.temp 125\n.param vdd=1.8\n"
+    header.write_text(".option seed=1\n")
+    with pytest.raises(MeasureError):
+        bench.temperature_header(str(header), str(tmp_path), 125.0)
 
 
 def test_transistor_ripple_of_a_known_triangle(tmp_path):

@@ -1,4 +1,6 @@
+import glob
 import math
+import os
 import shutil
 import tomllib
 
@@ -7,110 +9,122 @@ import pytest
 
 from measure.waveform import MeasureError
 from model import dac, novrip, spread
+from model.bench import ripple_error_pct
 
 CASES = "tests/cases/model"
-SAMPLES = range(1, 11)
-# Neither CH4's charge injection (0.8 uV in the plan's ripple budget) nor the chop
-# bench's numerical floor is modelled, so the match is judged in absolute terms.
-RIPPLE_MATCH_UV = 0.5
+RUNNING = ["summing_current", "transistor_ripple_uv", "transistor_held_ripple_uv", "transistor_settle_ms"]
 SETTLE_TOLERANCE_UV = 2.0
 
 
+def row_limit(name):
+    with open("signoff/novrip.limits.toml", "rb") as handle:
+        rows = tomllib.load(handle)["spec"]
+    return next(row["max"] for row in rows if row["name"] == name)
+
+
 def recorded():
-    with open(f"{CASES}/chop_tt.toml", "rb") as handle:
-        chop = tomllib.load(handle)
-    for sample in SAMPLES:
-        parameters = novrip.read_parameters(f"{CASES}/parameters_tt_sample_{sample}.json")
-        yield sample, parameters, chop[f"sample_{sample}"]
+    folders = sorted(glob.glob(f"{CASES}/*_sample_*"))
+    assert len(folders) >= 3
+    for folder in folders:
+        parameters = novrip.read_parameters(f"{folder}/parameters.json")
+        yield os.path.basename(folder), parameters, novrip.read_values(f"{folder}/running.json", RUNNING)
 
 
-def test_same_seed_gives_the_same_gain():
-    # the model bench and the chop bench draw the same mismatch at the same seed
-    for sample, parameters, chop in recorded():
-        assert novrip.figures(parameters)["gain_db"] == pytest.approx(chop["gain_db"], abs=0.01), sample
+def running_error(parameters, record):
+    model = novrip.figures(parameters, record["summing_current"])["ripple_uv"]
+    return ripple_error_pct(model, record["transistor_ripple_uv"])
 
 
-def test_running_ripple_matches_the_chop_bench():
-    for sample, parameters, chop in recorded():
-        assert novrip.figures(parameters)["ripple_uv"] == pytest.approx(chop["ripple_uv"], abs=RIPPLE_MATCH_UV), sample
+def held_error(parameters, record):
+    return ripple_error_pct(novrip.figures(parameters)["held_ripple_uv"], record["transistor_held_ripple_uv"])
 
 
-def test_ripple_check_catches_a_factor_of_two_on_the_integrator_term():
-    misses = []
-    for _, parameters, chop in recorded():
-        parameters["vos_int"] *= 2
-        misses.append(abs(novrip.figures(parameters)["ripple_uv"] - chop["ripple_uv"]) > RIPPLE_MATCH_UV)
-    assert any(misses)
+def test_running_model_meets_its_row_at_every_record():
+    limit = row_limit("model_ripple_running")
+    for name, parameters, record in recorded():
+        assert running_error(parameters, record) <= limit, name
 
 
-def test_ripple_check_catches_k_multiplied_instead_of_divided():
-    misses = []
-    for _, parameters, chop in recorded():
-        figures = novrip.figures(parameters)
-        wrong = figures["ripple_uv"] - figures["integrator_ripple_uv"] * (1 - figures["k"] ** 2)
-        misses.append(abs(wrong - chop["ripple_uv"]) > RIPPLE_MATCH_UV)
-    assert any(misses)
+def test_held_model_meets_its_row_at_every_record():
+    limit = row_limit("model_ripple")
+    for name, parameters, record in recorded():
+        assert held_error(parameters, record) <= limit, name
 
 
-def test_residual_offset_current_is_below_the_floor():
-    # What L leaves of the held ripple must be far below the match, or the check above would not see the integrator term.
-    for sample, parameters, _ in recorded():
-        figures = novrip.figures(parameters)
-        assert figures["held_ripple_uv"] / 10 ** (figures["rrl_loop_gain_db"] / 20) < 0.1, sample
+@pytest.mark.parametrize("name", ["vos_int", "gm2", "cm", "beta"])
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_running_comparison_catches_a_factor_of_two(name, factor):
+    limit = row_limit("model_ripple_running")
+    errors = [running_error(dict(parameters, **{name: parameters[name] * factor}), record) for _, parameters, record in recorded()]
+    assert max(errors) > limit
+
+
+def test_residual_offset_current_is_below_the_match():
+    # What L leaves of the held ripple must be far below the running ripple, or the row would not see the integrator term.
+    for name, parameters, record in recorded():
+        figures = novrip.figures(parameters, record["summing_current"])
+        assert figures["held_ripple_uv"] / 10 ** (figures["rrl_loop_gain_db"] / 20) < 0.01 * figures["ripple_uv"], name
 
 
 def test_settling_is_no_faster_than_tau_allows():
     # The held ripple must decay to within 2 uV before the chop bench can call it settled.
-    for sample, parameters, chop in recorded():
+    for name, parameters, record in recorded():
         figures = novrip.figures(parameters)
         decay = figures["tau_us"] * 1e-3 * math.log(figures["held_ripple_uv"] / SETTLE_TOLERANCE_UV)
-        assert chop["settle_ms"] >= decay, sample
+        assert record["transistor_settle_ms"] >= decay, name
 
 
-# A listed miss: the chop records settle with a slow tail that the model's tau does not carry.
+# A listed miss: the running transient settles with the summing nodes' slow common-mode tail, which tau does not carry.
 @pytest.mark.xfail(strict=True, reason="the ripple loop settles with a 90 to 300 us tail that tau does not predict")
 def test_settling_matches_the_model_within_a_third():
-    for sample, parameters, chop in recorded():
+    for name, parameters, record in recorded():
         figures = novrip.figures(parameters)
         decay = figures["tau_us"] * 1e-3 * math.log(figures["held_ripple_uv"] / SETTLE_TOLERANCE_UV)
-        assert chop["settle_ms"] == pytest.approx(decay, rel=1 / 3), sample
+        assert record["transistor_settle_ms"] == pytest.approx(decay, rel=1 / 3), name
 
 
-def spread_folder(tmp_path, samples):
-    for sample in samples:
-        folder = tmp_path / "spec" / "model" / f"tt_sample_{sample}"
-        folder.mkdir(parents=True)
-        shutil.copy(f"{CASES}/parameters_tt_sample_{sample}.json", folder / "parameters.json")
-    return str(tmp_path)
+def spread_folder(tmp_path, corner):
+    folders = sorted(glob.glob(f"{CASES}/{corner}_sample_*"))
+    for folder in folders:
+        target = tmp_path / "spec" / "model" / os.path.basename(folder)
+        shutil.copytree(folder, target)
+    return str(tmp_path), len(folders)
 
 
 def test_spread_draws_to_the_runs_sigma(tmp_path):
-    runs = spread.run_parameters(spread_folder(tmp_path, SAMPLES))
+    folder, _ = spread_folder(tmp_path, "tt")
+    runs = spread.run_parameters(folder)
     mean, sigma = spread.spreads(runs)
     chopped = [(run["ios_phase1"] - run["ios_phase2"]) / 2 for run in runs]
     assert sigma["ios_chopped"] == pytest.approx(math.sqrt(np.mean(np.square(chopped))))
-    drawn = list(spread.draw(mean, sigma, 4000, seed=3))
+    drawn = [parameters for parameters, _ in spread.draw(mean, sigma, 4000, seed=3)]
     values = [(p["ios_phase1"] - p["ios_phase2"]) / 2 for p in drawn]
     assert np.std(values) == pytest.approx(sigma["ios_chopped"], rel=0.05)
-    again = list(spread.draw(mean, sigma, 4000, seed=3))
+    again = [parameters for parameters, _ in spread.draw(mean, sigma, 4000, seed=3)]
     assert [p["vos_int"] for p in again] == [p["vos_int"] for p in drawn]
 
 
 def test_spread_record_of_the_recorded_runs(tmp_path):
-    record = spread.corner_record(spread_folder(tmp_path, SAMPLES), 200, seed=1)
-    assert record["runs"] == 10
+    folder, count = spread_folder(tmp_path, "tt")
+    record = spread.corner_record(folder, 200, seed=1)
+    assert record["runs"] == count
     assert 0 < record["ripple"]["mean"] < record["ripple"]["worst"]
     assert record["offset"]["p99"] <= record["offset"]["worst"]
 
 
 def test_spread_needs_three_runs(tmp_path):
+    folder, _ = spread_folder(tmp_path, "tt")
+    for extra in sorted(glob.glob(f"{folder}/spec/model/*"))[2:]:
+        shutil.rmtree(extra)
     with pytest.raises(MeasureError):
-        spread.run_parameters(spread_folder(tmp_path, [1, 2]))
+        spread.run_parameters(folder)
 
 
 def test_garbled_run_fails_the_spread(tmp_path):
-    folder = spread_folder(tmp_path, [1, 2, 3])
-    (tmp_path / "spec" / "model" / "tt_sample_2" / "parameters.json").write_text("gm1 = 1")
+    folder, _ = spread_folder(tmp_path, "tt")
+    path = sorted(glob.glob(f"{folder}/spec/model/*/running.json"))[1]
+    with open(path, "w") as handle:
+        handle.write("summing_current = 1")
     with pytest.raises(MeasureError):
         spread.run_parameters(folder)
 

@@ -26,12 +26,25 @@ cinject_p gm2_p inject 1e3
 cinject_n gm2_n 0 1e3
 vinject inject 0 dc 0 ac 0
 
+* The first stage's outputs go to AC ground through these when they are altered to 1 F,
+* so that a transconductance is read as a current that no capacitor of the circuit sets.
+* At 1e-18 F they are open.
+cshort_p xdut.op short_p 1e-18
+cshort_n xdut.on short_n 1e-18
+vshort_p short_p 0 dc 0
+vshort_n short_n 0 dc 0
+
+* differential test current into the outputs, for the capacitance between O and the outputs
+iprobe outn outp dc 0 ac 0
+
 * The integrator's DC feedback while it runs, in parallel with the hold switches, which
 * short it out while rrl_en is low. Buffers sense the outputs, so that nothing but Cint
 * loads them, and 1 kOhm drives the summing nodes against their 22 to 35 MOhm
-* pseudo-resistors. A drive on the servo moves Gm5.
-eservo_p buffer_p 0 xdut.xrrl.int_p 0 1
-eservo_n buffer_n 0 xdut.xrrl.int_n 0 1
+* pseudo-resistors. A drive on the servo moves Gm5, and vshift moves the summing nodes
+* together.
+eservo_p buffer_p shift xdut.xrrl.int_p 0 1
+eservo_n buffer_n shift xdut.xrrl.int_n 0 1
+vshift shift 0 dc 0
 vservo_p servo_p buffer_p dc 0 ac 0
 vservo_n servo_n buffer_n dc 0 ac 0 180
 rservo_p servo_p xdut.xrrl.sum_n 1k
@@ -53,23 +66,51 @@ foreach phase 1 0
   let vfb = v(fbp) - v(fbn)
   wrdata held_{$phase}.txt vod vfb
 
-  * bridge drive: open-loop gain and feedback ratio
+  * bridge drive: feedback ratio, then Gm1 into O held at AC ground
   alter @vsigp[acmag] = 0.5
   alter @vsign[acmag] = 0.5
   alter @vinject[acmag] = 0
+  alter @iprobe[acmag] = 0
+  alter cshort_p = 1e-18
+  alter cshort_n = 1e-18
   ac dec 1 10 1k
-  let forward = mag(v(outp) - v(outn)) / mag(v(inp) - v(inn))
   let ratio = mag(v(fbp) - v(fbn)) / mag(v(outp) - v(outn))
-  wrdata forward_{$phase}.txt forward ratio
+  let stage = mag(v(outp) - v(outn)) / mag(v(xdut.op) - v(xdut.on))
+  wrdata ratio_{$phase}.txt ratio stage
   CAPACITOR_CURRENTS
+  alter cshort_p = 1
+  alter cshort_n = 1
+  ac dec 1 10 1k
+  let gm1 = mag(i(vshort_p) - i(vshort_n)) / mag(v(inp) - v(inn))
+  wrdata gm1_{$phase}.txt gm1
 
-  * injection at Gm2: loop gain
+  * injection at Gm2: its current into O, then the loop gain
   alter @vsigp[acmag] = 0
   alter @vsign[acmag] = 0
   alter @vinject[acmag] = 1
   ac dec 1 10 1k
+  let gm2 = mag(i(vshort_p) - i(vshort_n)) / mag(v(gm2_p) - v(gm2_n))
+  wrdata gm2_{$phase}.txt gm2
+  alter cshort_p = 1e-18
+  alter cshort_n = 1e-18
+  ac dec 1 10 1k
   let loop = mag(v(fbp) - v(fbn)) / mag(v(gm2_p) - v(gm2_n))
   wrdata loop_{$phase}.txt loop
+
+  * Current into the outputs with O at AC ground: what flows into O is the Miller
+  * capacitance's. Only the differential current's imaginary part at 100 kHz is read,
+  * because each side also carries a common-mode current and a conductive one that
+  * grows at low frequency (28 times the Miller current on one side at 1 kHz).
+  alter @vinject[acmag] = 0
+  alter @iprobe[acmag] = 1e-6
+  alter cshort_p = 1
+  alter cshort_n = 1
+  ac dec 1 1k 100k
+  let miller = imag((i(vshort_p) - i(vshort_n)) / (v(outp) - v(outn))) / (2 * pi * real(frequency))
+  wrdata miller_{$phase}.txt miller
+  alter @iprobe[acmag] = 0
+  alter cshort_p = 1e-18
+  alter cshort_n = 1e-18
 end
 
 * integrator running on the servo: its offset, then its gain and Gm5 from a drive on the servo
@@ -82,12 +123,36 @@ let integrated = v(xdut.xrrl.int_p) - v(xdut.xrrl.int_n)
 wrdata integrator_offset.txt summing integrated
 alter @vsigp[acmag] = 0
 alter @vsign[acmag] = 0
+alter @vinject[acmag] = 0
+alter @iprobe[acmag] = 0
 alter @vservo_p[acmag] = 0.5
 alter @vservo_n[acmag] = 0.5
+alter cshort_p = 1e-18
+alter cshort_n = 1e-18
 ac dec 1 0.1 1k
 let integrator_gain = mag(v(xdut.xrrl.int_p) - v(xdut.xrrl.int_n)) / mag(v(xdut.xrrl.sum_p) - v(xdut.xrrl.sum_n))
 let zero = 0 * integrator_gain
-let transfer = mag(v(outp) - v(outn)) / mag(v(xdut.xrrl.int_p) - v(xdut.xrrl.int_n))
-wrdata nulling.txt integrator_gain zero transfer
+wrdata integrator_gain.txt integrator_gain zero
+alter cshort_p = 1
+alter cshort_n = 1
+ac dec 1 10 1k
+let gm5 = mag(i(vshort_p) - i(vshort_n)) / mag(v(xdut.xrrl.int_p) - v(xdut.xrrl.int_n))
+wrdata gm5.txt gm5
+
+* summing nodes moved together: the DC current that their pseudo-resistors and junctions draw
+alter @vservo_p[acmag] = 0
+alter @vservo_n[acmag] = 0
+alter cshort_p = 1e-18
+alter cshort_n = 1e-18
+* A DC sweep of vshift fell back to transient operating points at one point in three,
+* so each level is an operating point of its own.
+foreach shift -0.02 -0.01 0 0.01 0.02 0.03 0.04
+  alter vshift dc = $shift
+  op
+  let summing = (v(xdut.xrrl.sum_p) + v(xdut.xrrl.sum_n)) / 2
+  let leak = i(vservo_p) - i(vservo_n)
+  let common = i(vservo_p) + i(vservo_n)
+  wrdata summing_{$shift}.txt summing leak common
+end
 .endc
 .end
