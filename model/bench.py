@@ -54,7 +54,8 @@ CAPACITORS = [
 ]
 TEST_FREQUENCY = 1e3
 MILLER_FREQUENCY = 100e3
-SUMMING_SHIFTS = ["-0.02", "-0.01", "0", "0.01", "0.02", "0.03", "0.04"]
+# The slope is taken on no further than this from the servo's level.
+SUMMING_REACH = 0.1
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -254,16 +255,42 @@ def running_ripple(folder, gain, schedule=RUNNING):
     return {"ripple_uv": ripple * 1e6, "offset_uv": offset * 1e6, "settle_ms": settle * 1e3, "summing_v": summing, "summing_drift_mv": drift * 1e3}
 
 
+def summing_records(folder):
+    """Each held phase's servo point (level, leak, common) with its slopes at 0.1 Hz."""
+    records = []
+    for phase in (1, 0):
+        point = read_row(os.path.join(folder, f"summing_point_{phase}.txt"), ["level", "leak", "common"])
+        point.update(read_row(os.path.join(folder, f"summing_{phase}.txt"), ["leak_slope", "common_slope"]))
+        records.append(point)
+    return records
+
+
 def summing_current(folder, level):
-    """DC current that the summing nodes draw at a common-mode level, from the held deck's levels (servo into sum_p less into sum_n)."""
-    rows = [read_row(os.path.join(folder, f"summing_{shift}.txt"), ["summing", "leak"]) for shift in SUMMING_SHIFTS]
-    rows.sort(key=lambda row: row["summing"])
-    levels = np.array([row["summing"] for row in rows])
-    if np.any(np.diff(levels) <= 0):
-        raise MeasureError("summing records: two levels coincide")
-    if not levels[0] <= level <= levels[-1]:
-        raise MeasureError(f"summing records: {level:.4g} V is outside {levels[0]:.4g} to {levels[-1]:.4g} V")
-    return float(np.interp(level, levels, [row["leak"] for row in rows]))
+    """DC current that the summing nodes draw at a common-mode level (servo into sum_p less into sum_n), the mean of both held phases.
+
+    Each phase's current is taken on from its servo point along its slope at 0.1 Hz; over
+    8 mV at tt sample 1 that read 3% below operating points at each level.
+    """
+    currents = []
+    for record in summing_records(folder):
+        if abs(level - record["level"]) > SUMMING_REACH:
+            raise MeasureError(f"summing level {level:.4g} V is more than {SUMMING_REACH * 1e3:g} mV from the servo's {record['level']:.4g} V")
+        currents.append(record["leak"] + record["leak_slope"] * (level - record["level"]))
+    return sum(currents) / len(currents)
+
+
+def summing_common_mode(folder, cs, c_int):
+    """Level at which the summing nodes draw no common-mode current, and the time constant with which they creep to it.
+
+    Each node holds Cs and Cint, and the pseudo-resistors and junctions draw the current.
+    """
+    rests, slopes = [], []
+    for record in summing_records(folder):
+        if record["common_slope"] == 0:
+            raise MeasureError("summing records: the common-mode current does not move with the level")
+        rests.append(record["level"] - record["common"] / record["common_slope"])
+        slopes.append(record["common_slope"])
+    return sum(rests) / 2, 2 * (cs + c_int) / abs(sum(slopes) / 2)
 
 
 def measure_log(folder, name, measures):
@@ -398,6 +425,9 @@ def main():
     for name, value in figures.items():
         print_figure(name, value)
     print_figure("summing_current_pa", current * 1e12)
+    rest, creep = summing_common_mode(folder, (parameters["cs_p"] + parameters["cs_n"]) / 2, (parameters["cint_p"] + parameters["cint_n"]) / 2)
+    print_figure("summing_rest_v", rest)
+    print_figure("summing_tau_us", creep * 1e6)
     print_figure("gap_charge_1_fc", gap["gap_charge_1"] * 1e15)
     print_figure("gap_charge_2_fc", gap["gap_charge_2"] * 1e15)
     print_figure("transistor_ripple_uv", measured)

@@ -105,13 +105,6 @@ def test_held_deck_sums_each_group():
         bench.held_deck(template.replace("CAPACITORS\n", ""), bench.capacitor_devices(NETLIST))
 
 
-def test_held_deck_levels_match_the_reader():
-    with open(bench.HELD_DECK) as handle:
-        template = handle.read()
-    levels = [line.split()[2:] for line in template.splitlines() if line.startswith("foreach shift")]
-    assert levels == [bench.SUMMING_SHIFTS]
-
-
 def write(folder, name, header, rows):
     lines = [" ".join(header)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
     (folder / name).write_text("\n".join(lines) + "\n")
@@ -184,23 +177,31 @@ def test_record_without_the_test_frequency_fails(tmp_path):
         bench.held_parameters(str(tmp_path), 27.0)
 
 
-def summing_records(folder, levels, currents):
-    for shift, level, current in zip(bench.SUMMING_SHIFTS, levels, currents):
-        write(folder, f"summing_{shift}.txt", ["vdd", "summing", "leak"], [[1.8, level, current]])
+def summing_records(folder, level, leak, slope, common=8e-10, common_slope=-1e-7):
+    for phase, sense in ((1, 1e-12), (0, -1e-12)):
+        # what a sense node draws goes to one summing node in phase 1 and to the other in phase 0
+        write(folder, f"summing_point_{phase}.txt", ["vdd", "level", "leak", "common"], [[1.8, level, leak + sense, common]])
+        write(folder, f"summing_{phase}.txt", ["frequency", "leak_slope", "common_slope"], [[0.1, slope, common_slope]])
 
 
-def test_summing_current_between_levels_in_either_order(tmp_path):
-    levels = [0.79, 0.80, 0.81, 0.82, 0.83, 0.84, 0.85]
-    currents = [8e-12, 4e-12, 0.0, -5e-12, -10e-12, -16e-12, -22e-12]
-    summing_records(tmp_path, levels, currents)
-    assert bench.summing_current(str(tmp_path), 0.815) == pytest.approx(-2.5e-12)
-    summing_records(tmp_path, levels[::-1], currents[::-1])
-    assert bench.summing_current(str(tmp_path), 0.815) == pytest.approx(-2.5e-12)
+def test_summing_current_along_its_slope_either_side(tmp_path):
+    # 0.3 pA at 0.810 V falling by 0.5 pA a millivolt: -3.7 pA at 0.818 V, 4.3 pA at 0.802 V
+    summing_records(tmp_path, 0.810, 0.3e-12, -0.5e-9)
+    assert bench.summing_current(str(tmp_path), 0.818) == pytest.approx(-3.7e-12)
+    assert bench.summing_current(str(tmp_path), 0.802) == pytest.approx(4.3e-12)
     with pytest.raises(MeasureError):
-        bench.summing_current(str(tmp_path), 0.86)
+        bench.summing_current(str(tmp_path), 0.810 + 1.5 * bench.SUMMING_REACH)
     (tmp_path / "summing_0.txt").unlink()
     with pytest.raises(MeasureError):
-        bench.summing_current(str(tmp_path), 0.815)
+        bench.summing_current(str(tmp_path), 0.818)
+
+
+def test_summing_common_mode_rest_and_time_constant(tmp_path):
+    # 0.8 nA drawn at 0.810 V, falling by 0.1 nA a millivolt: rest at 0.818 V; 2 * 11 pF / 0.1 uS = 220 us
+    summing_records(tmp_path, 0.810, 0.3e-12, -0.5e-9)
+    rest, creep = bench.summing_common_mode(str(tmp_path), 1e-12, 10e-12)
+    assert rest == pytest.approx(0.818)
+    assert creep == pytest.approx(220e-6)
 
 
 def test_running_ripple_of_a_known_triangle(tmp_path):

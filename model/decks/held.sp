@@ -44,7 +44,7 @@ iprobe outn outp dc 0 ac 0
 * together.
 eservo_p buffer_p shift xdut.xrrl.int_p 0 1
 eservo_n buffer_n shift xdut.xrrl.int_n 0 1
-vshift shift 0 dc 0
+vshift shift 0 dc 0 ac 0
 vservo_p servo_p buffer_p dc 0 ac 0
 vservo_n servo_n buffer_n dc 0 ac 0 180
 rservo_p servo_p xdut.xrrl.sum_n 1k
@@ -120,7 +120,11 @@ reset
 op
 let summing = v(xdut.xrrl.sum_p) - v(xdut.xrrl.sum_n)
 let integrated = v(xdut.xrrl.int_p) - v(xdut.xrrl.int_n)
+let level = (v(xdut.xrrl.sum_p) + v(xdut.xrrl.sum_n)) / 2
+let leak = i(vservo_p) - i(vservo_n)
+let common = i(vservo_p) + i(vservo_n)
 wrdata integrator_offset.txt summing integrated
+wrdata summing_point_1.txt level leak common
 alter @vsigp[acmag] = 0
 alter @vsign[acmag] = 0
 alter @vinject[acmag] = 0
@@ -139,20 +143,42 @@ ac dec 1 10 1k
 let gm5 = mag(i(vshort_p) - i(vshort_n)) / mag(v(xdut.xrrl.int_p) - v(xdut.xrrl.int_n))
 wrdata gm5.txt gm5
 
-* summing nodes moved together: the DC current that their pseudo-resistors and junctions draw
+* Summing nodes moved together at 0.1 Hz, where Cs and Cint are open against the
+* pseudo-resistors: how the currents that the nodes draw change with their level. Operating
+* points at other shifts of vshift fell back to transient ones at some seeds.
 alter @vservo_p[acmag] = 0
 alter @vservo_n[acmag] = 0
+alter @vshift[acmag] = 1
 alter cshort_p = 1e-18
 alter cshort_n = 1e-18
-* A DC sweep of vshift fell back to transient operating points at one point in three,
-* so each level is an operating point of its own.
-foreach shift -0.02 -0.01 0 0.01 0.02 0.03 0.04
-  alter vshift dc = $shift
-  op
-  let summing = (v(xdut.xrrl.sum_p) + v(xdut.xrrl.sum_n)) / 2
-  let leak = i(vservo_p) - i(vservo_n)
-  let common = i(vservo_p) + i(vservo_n)
-  wrdata summing_{$shift}.txt summing leak common
-end
+ac lin 1 0.1 0.1
+let moved = (v(xdut.xrrl.sum_p) + v(xdut.xrrl.sum_n)) / 2
+let leak_slope = real((i(vservo_p) - i(vservo_n)) / moved)
+let common_slope = real((i(vservo_p) + i(vservo_n)) / moved)
+wrdata summing_1.txt leak_slope common_slope
+
+* The same in the other held phase, where CH4 gives each sense node to the other summing
+* node. Running, CH4 alternates what the sense nodes draw between the summing nodes, so
+* only the mean of the two phases is left.
+alterparam phase1 = 0
+reset
+op
+let level = (v(xdut.xrrl.sum_p) + v(xdut.xrrl.sum_n)) / 2
+let leak = i(vservo_p) - i(vservo_n)
+let common = i(vservo_p) + i(vservo_n)
+wrdata summing_point_0.txt level leak common
+alter @vsigp[acmag] = 0
+alter @vsign[acmag] = 0
+alter @vinject[acmag] = 0
+alter @iprobe[acmag] = 0
+alter @vservo_p[acmag] = 0
+alter @vservo_n[acmag] = 0
+alter @vshift[acmag] = 1
+ac lin 1 0.1 0.1
+let moved = (v(xdut.xrrl.sum_p) + v(xdut.xrrl.sum_n)) / 2
+let leak_slope = real((i(vservo_p) - i(vservo_n)) / moved)
+let common_slope = real((i(vservo_p) + i(vservo_n)) / moved)
+wrdata summing_0.txt leak_slope common_slope
+
 .endc
 .end
