@@ -1,4 +1,4 @@
-"""Model bench: block simulations at the run's corner and seed, the model, and its held ripple against the transistors'."""
+"""Model bench: block simulations at the run's corner and seed, the model, and its ripple against the transistors' with the ripple loop held and running."""
 
 import math
 import os
