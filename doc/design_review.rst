@@ -244,3 +244,68 @@ The first circuit met every binding row at tt, slow_cold and fast_hot. A second 
      - supply_current row at tt; crossings, recorded
 
 A further review of the plan sent one more case: the mismatch of unchopped PMOS cascodes at the folding nodes gives a DC offset that can exceed 15 uV. It held for the plan as first written and is DR13 above, mended before that review by moving CH3 to the branch drains.
+
+Review of the drawn core and the model
+--------------------------------------
+
+With every row met in the clean-clone CI run of fd040cd, a further review read the netlists, the layout, the model and the documents, and ran the circuit at conditions that no row names. DR41 to DR56 are its findings. Figures in the last column come from the runs named there; where it names the CI run, that is the clean-clone run recorded under CI time in the Recorded runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR41
+     - ``make main`` on a fresh clone stopped at once, because no GDS of the transconductor had been drawn. sim, psrr_floor, drift and sweep had the same gap, and after an edit to the layout script they would have simulated the old GDS.
+     - minor
+     - Every target that simulates draws the layout and compiles the logic first. The drawing is always redone, since it takes seconds.
+     - ``tests/test_makefile.py``: a dry run of each simulating target in a copy of the tracked files alone
+   * - DR42
+     - CH1 was one row, straight_a, cross_a, cross_b, straight_b, with the c1 switches 5.55 um apart, the c2 switches 1.85 um apart, bare row ends and no dummies. Its hold capacitors were translated copies (32.28 against 32.45 fF to vss) and the clocks were routed unlike (12.87 against 14.59 fF). The charge that these switches leave on the floating gates sets offset and ripple.
+     - serious
+     - Two rows of switch halves, D Sa Ca Cb Sb D over D Sb Cb Ca Sa D, the hold capacitors mirrored, the clocks routed alike and every pin mirrored.
+     - matching rows of the transconductor's configuration (every centroid 0 um, no bare finger, gates 0.024% apart, extracted); offset and ripple rows on the redrawn cell
+   * - DR43
+     - Nothing checked the matching. With both pair rows changed to A A B B (centroids 3.7 um apart) DRC, LVS and extraction passed, and the extracted gate capacitance moved by 0.2%, because the kit's mismatch model depends on device size alone.
+     - serious
+     - A matching bench reads every finger and capacitor plate of the drawn cell from its GDS with its nets, and prints each group's centroid distance, the fingers with a bare side and the extracted capacitance side against side.
+     - planted fault ``layout_pair_slip`` caught by the pair_centroid row (3.7 um); ``tests/test_matching.py``
+   * - DR49
+     - The ripple loop's integrator read 67.2 dB at fs, 125 C, 1.6 V against its own 72 dB row. Its outputs sat at 0.968 V, a fixed shift above the input reference, which left the PMOS cascodes 2 mV from triode.
+     - serious
+     - The output reference is the midpoint of two followers that mark the NMOS and PMOS cascodes' saturation edges, and the NMOS cascode gate sits lower, which widens the window from 0.15 to 0.26 V hot at 1.6 V. fs_hot_low (fs, 125 C, 1.6 V, low R and C) is a corner of our own, so every row without a corners list runs there.
+     - integrator_gain rows over 6 seeds (74.7 dB at fs_hot_low, the lowest); the crossing at sf, −40 C, 1.6 V in ``make crossings``
+   * - DR50
+     - The model bench found the Miller capacitors by their instance names, which extraction of the output stage will change.
+     - minor
+     - Capacitors are found by the nets they join, summing every capacitor between them.
+     - model rows on the run's own netlist; ``tests/test_model_bench.py``
+   * - DR51
+     - The integrator bench's 1 TOhm servo could not hold the amplifier against its input pseudo-resistors once mismatch was drawn (49 to 54 dB instead of about 85), so its rows ran at the nominal draw.
+     - minor
+     - The inputs are driven about the input reference by a servo with a DC gain of 1000 and a bounded correction, which has no effect by 1 Hz, and a run that leaves more than 1 mV across the outputs is refused.
+     - integrator_gain rows over 6 seeds at six corners and at fast_hot with 1.6 V
+   * - DR52
+     - dac_zero ran at the nominal draw, where a symmetric circuit reads 0.04 to 0.31 uV, while the DAC's resistor mismatch sets it.
+     - minor
+     - A short deck of the 24 zero words (code 0 with the DAC on and off, code 63 with it off, every gain and sign) over six seeds.
+     - dac_zero row over 6 seeds at six corners
+   * - DR53
+     - The PSRR stretch row runs at the nominal draw, where a symmetric circuit cannot show a mismatch-limited figure.
+     - minor
+     - The datasheet says so, and one run over six seeds at tt is recorded.
+     - ``make psrr_seeds``, recorded
+   * - DR54
+     - The failure log and DR24 said that 1 pF at pcore keeps the bias core's loop below unity gain. The bias netlist has never had it.
+     - minor
+     - Text corrected. The wider start-up sense device holds the core alone.
+     - bias_ring row at ff, 27 C, 1.6 V (no CI corner sits there)
+   * - DR55
+     - DR1, DR3, DR5 and DR9 stood on runs of the first circuit, and DR9's summing-node case ran at tt, where the plan asks fast_hot and its leakage. DR17 and DR19 cited a pending row that did not exist, and nine figures in the documents cited an uncommitted working tree.
+     - minor
+     - ``make recorded`` rerun on the present netlist with the summing-node case at fast_hot, and every figure cited by its commit.
+     - Recorded runs
