@@ -110,8 +110,8 @@ Simulation of the first circuit showed that CH3 at the folding nodes leaves the 
    * - DR17
      - The branch drains, swapped between op and on, act as a switched capacitor of about 80 fF, worth about 0.2 uV of offset with 5 mV between op and on.
      - minor
-     - None needed. The model will carry it.
-     - python_model, pending
+     - None needed. The model carries it as its branch term.
+     - model offset's branch term, still an estimate (pending line model_estimates)
    * - DR18
      - The ripple loop suppresses less at fast_hot: 1.1 uA into fp left 4.0 uV of ripple at ff, 125 C, 2.0 V against 0.17 uV at tt.
      - minor
@@ -120,8 +120,8 @@ Simulation of the first circuit showed that CH3 at the folding nodes leaves the 
    * - DR19
      - The plan still describes CH3 at F and CH3L, and its offset budget has no line for the output stage's offset over the first stage's gain.
      - minor
-     - The README describes the circuit as built. The budget line is added when the model is written.
-     - python_model, pending
+     - The README describes the circuit as built. The model's offset has no line for the output stage yet.
+     - README; pending line model_estimates
 
 Review of the first circuit at the crossings
 ---------------------------------------------
@@ -248,7 +248,7 @@ A further review of the plan sent one more case: the mismatch of unchopped PMOS 
 Review of the drawn core and the model
 --------------------------------------
 
-With every row met in the clean-clone CI run of fd040cd, a further review read the netlists, the layout, the model and the documents, and ran the circuit at conditions that no row names. DR41 to DR56 are its findings. Figures in the last column come from the runs named there; where it names the CI run, that is the clean-clone run recorded under CI time in the Recorded runs.
+With every row met in the clean-clone CI run of fd040cd, a further review read the netlists, the layout, the model and the documents, and ran the circuit at conditions that no row names. DR41 to DR55 are its findings. Figures in the last column come from the runs named there; where it names the CI run, that is the clean-clone run recorded under CI time in the Recorded runs.
 
 .. list-table::
    :header-rows: 1
@@ -274,6 +274,31 @@ With every row met in the clean-clone CI run of fd040cd, a further review read t
      - serious
      - A matching bench reads every finger and capacitor plate of the drawn cell from its GDS with its nets, and prints each group's centroid distance, the fingers with a bare side and the extracted capacitance side against side.
      - planted fault ``layout_pair_slip`` caught by the pair_centroid row (3.7 um); ``tests/test_matching.py``
+   * - DR44
+     - Most of the model's offset and noise was typed in: a gap charge of 1.4 fC (one sigma at fast_hot from a recorded run, 92% of the modelled offset at tt sample 1) at every corner and seed, a duty error that was a bound, branch mismatch and swing that were guesses, and five of seven noise terms from the plan's budget (45 to 49% of the noise power).
+     - serious
+     - The model bench runs a gap-charge deck, a .noise of the held circuit at 125 C for the noise groups, and reads the duty error from the clock fixture's simulated gap and period. What stays an estimate (branch mismatch and swing, the duty error's bound, the gap charge's draws from one transconductor alone, the pair's γ = 2/3 term) is named so in the code and stands in the pending list.
+     - model bench at three corners over 3 seeds; pending line model_estimates
+   * - DR45
+     - The model was compared with the transistors only with the ripple loop held, on the ground that the running ripple sits at the numerical floor (DR5). The records say otherwise: 0.4 to 4.2 uV over 30 seeds at tt, against 0.006 uV moved by a ten times tighter reltol. The model read that ripple low at 9 of 10 recorded seeds.
+     - serious
+     - The model bench runs the chop deck to its step with the loop running, which gives the chop bench's ripple at the same seed to 0.1%, and the model adds the summing nodes' DC current to Vos_int.
+     - model_ripple_running row: met at 7 of 9 points, 58.4% at fast_hot sample 2 and 22.4% at slow_cold sample 3, in the pending list with its attempts; a factor of two in Vos_int, gm2, Cm or β caught on the records in ``tests/cases/model``
+   * - DR46
+     - The model's τ of 16 to 17 us did not predict the chop records' tail of 90 to 300 us.
+     - minor
+     - Cause found: the summing nodes' common mode creeps from its release level to the pseudo-resistors' rest level with a time constant of 190 to 400 us, and their mismatch moves the ripple with it. The settling row is met with the tail. The model does not carry it yet.
+     - settling row; expected failure in ``tests/test_model_records.py`` and pending line model_settling
+   * - DR47
+     - gm1, gm2 and gm5 were each read as a transfer times ω·Cm, so Cm cancelled from every model figure but two.
+     - minor
+     - The transconductances are read as currents into the first stage's output held at AC ground, and Cm from the outputs' differential current into it at 100 kHz.
+     - ``tests/test_model.py`` and ``tests/test_model_records.py``: Cm halved or doubled moves the running comparison past 20%
+   * - DR48
+     - The datasheet wrote its From column from constants and dropped the run's netlist field, and two model tests read back only what the code wrote.
+     - minor
+     - The From column is read off each run's own netlist (the cells it simulated as extracted), model rows say model, and a run whose extracted cells differ from the configuration or from the entry's kind is refused. The two tests check figures worked out by hand.
+     - ``tests/test_datasheet.py``, ``tests/test_results.py``, ``tests/test_model.py``
    * - DR49
      - The ripple loop's integrator read 67.2 dB at fs, 125 C, 1.6 V against its own 72 dB row. Its outputs sat at 0.968 V, a fixed shift above the input reference, which left the PMOS cascodes 2 mV from triode.
      - serious

@@ -18,7 +18,15 @@ Each entry is a bench or measurement that gave a wrong figure or none while the 
 
 **Slow pin drivers in the function bench.** The logic's outputs first reached the DAC's pins as the clocks do, a 0 to 1 source times v(vdd) through 1 kOhm. With eleven such pins in d_cosim's bench, ngspice needed about 25 times the Newton iterations over the first 30 us (107,000 against 4,100). Each pin is now switched to either rail of the ramping supply through 1 kOhm.
 
-**Integrator gain read under mismatch.** The model bench first took the integrator's gain from the integrator bench's deck at the run's seed and read 54 dB instead of 85. With mismatch (`signoff sim signoff/novrip.toml integrator --corner tt --samples 2`) that deck reads 49 to 54 dB, because its 1 TOhm servo cannot hold the amplifier against the 22 to 35 MOhm pseudo-resistors at its own inputs, so the integrator's offset drives its outputs off their working point. The integrator_gain row runs without mismatch and is not affected. The model bench now reads the gain, the offset and Gm5 in the whole circuit, with buffers sensing the integrator's outputs and 1 kOhm driving its summing nodes.
+**Integrator gain read under mismatch.** The model bench first took the integrator's gain from the integrator bench's deck at the run's seed and read 54 dB instead of 85. With mismatch (`signoff sim signoff/novrip.toml integrator --corner tt --samples 2`) that deck reads 49 to 54 dB, because its 1 TOhm servo cannot hold the amplifier against the 22 to 35 MOhm pseudo-resistors at its own inputs, so the integrator's offset drives its outputs off their working point. The integrator bench itself has since been mended (next entry). The model bench now reads the gain, the offset and Gm5 in the whole circuit, with buffers sensing the integrator's outputs and 1 kOhm driving its summing nodes.
+
+**Integrator bench railed by mismatch.** A 1 TOhm servo against the 22 to 70 MOhm pseudo-resistors at the integrator's inputs has a loop gain below one, so a drawn offset drove the outputs to a rail and the bench read 49 to 54 dB. A first replacement servo with a DC gain of 10⁹ and no bound let the operating point settle saturated at 3 of 12 draws. The inputs are now driven about the input reference by a servo with a DC gain of 1000 and at most 100 mV of correction, and a run that leaves more than 1 mV across the outputs is refused.
+
+**Miller capacitance read 28 times too large.** The model bench first read Cm from one side's current at 1 kHz, which common-mode and conductive paths dominate. It now takes the imaginary part of the differential current at 100 kHz, 9.843 pF at tt.
+
+**Operating points that fell back to transient ones.** A DC sweep of the servo's common-mode shift in the model's held deck fell back to transient operating points at one point in three, and single operating points failed at tt sample 3. The summing nodes' current is now read along a 0.1 Hz slope about the servo's own operating point.
+
+**Transconductance read through the output stage.** gm read as current into the first stage's output is about 7% above the Cm-based reading, because the output stage's gain is only 13 to 16. The model uses the effective gm·a_out/(1 + a_out), with a_out measured.
 
 ## Measurements
 

@@ -46,6 +46,10 @@ Each entry is a failure of the circuit or its layout met while designing, with i
 
 **Integrator slowed by a high start.** Summing nodes started high drove the input pair into triode and slowed the loop. ncas was raised to give the pair 0.24 V instead of 0.18 V, and the hold resets the summing nodes at power-up.
 
+**Integrator at its PMOS edge at fs, hot, 1.6 V.** The integrator's output reference sat a fixed poly shift above its input reference, and both that reference and the NMOS cascode gate (long diodes) rise when hot. At fs, 125 C, 1.6 V the outputs reached 0.968 V, at the PMOS cascodes' edge of a window only 0.15 V wide, and the gain read 67.2 dB against our own 72 dB row. The output reference is now the midpoint of two followers, one of the NMOS cascode gate and one of the PMOS cascode gate, which mark the edges of the window where both cascodes stay saturated, and the NMOS cascode diodes are shorter (L = 10 um), which widens that window to 0.26 V. The gain reads 74.7 to 77.6 dB there over six seeds. The shorter diodes cost the integrator's common-mode loop about 3 degrees and the higher output common mode 1.5 more (50.8 degrees at tt, 49.1 at ss, −40 C, 2.0 V).
+
+**Ripple loop's slow tail.** The hold releases the integrator's summing nodes at the integrator output's common mode (0.59 V at 40 us at tt), and they then creep to the pseudo-resistors' rest level (0.79 to 0.91 V) with a time constant of 190 to 400 us, 2(Cs + Cint) over the summing nodes' common-mode conductance. The pseudo-resistors' mismatch turns that creep into a differential current that the loop must null, so the ripple follows it: at tt sample 2 its envelope falls from 41.9 to 12.3 to 2.5 uV between 0.1 and 0.4 ms. This is the 90 to 300 us tail of the settling records. The settling row is met with it (0.6 ms at worst at tt in the recorded runs), so the circuit is left as it is. A hold that releases the summing nodes at their rest level would remove it; that was not tried.
+
 ## Ripple budget
 
 **Ripple larger than the review's estimate.** The integrator 2 mV off gave 23.5 uV of ripple against the 16 uV that 0.81·Vos_int/100 predicts. The loop nulls the triangle that Cs sees, which the closed main loop has already shrunk by k ≈ 0.69, so the output triangle is Vos_int/k. The ripple budget takes 0.81·Vos_int/(100·k).
@@ -78,6 +82,14 @@ Each entry is a failure of the circuit or its layout met while designing, with i
 
 **Clock coupling to one gate.** c1 coupled 1.17 fF into gate_a against 0.27 fF into gate_b. Shields on vss, clock tracks extended equally on both sides and columns of equal length bring it to 0.423 and 0.426 fF.
 
+**Mirrored hold capacitor off its place.** The first mirrored hold capacitor sat 1.46 um from the mirror image of its twin, because cells were mirrored about their drawn bounding box while Magic places a cell by the fixed box that the MIM generator sets. Cells are now placed by that fixed box. The matching bench's device list showed it.
+
+**Hold capacitors' contacts face to face.** Mirrored with their plate contacts facing each other across the 1.2 um gap, the capacitors broke capm.11, met3.2 and met3.3d. The mirroring was turned round so that the contacts face outward.
+
+**Switch halves at twice their width.** The device generator's w is one finger's width, so the first switch halves came out at twice the intended 7 um each. The script now passes the finger width.
+
+**Dummy switch out of line.** A one-finger dummy's cell origin differs from a two-finger half's, which put the dummies 0.155 um out of line with their row. The dummy's diffusion is now aligned with the halves'.
+
 ## Bias
 
 **Bias that follows the supply.** The core's final current rose about 14% per volt at tt, because core_p1 and core_n2 see the supply as Vds, so a bias_ok released at 1.3 V of a ramp to 2.0 V found the bias about 10% low even with the core saturated. Both devices are now cascoded (core_n2 by an LVT device on ncas, core_p1 by an LVT device on a diode of its own). The core moves under 1% from 1.5 to 2.1 V, and a slightly wider core_p1 and a shorter degeneration keep every bias output within 0.3% of its earlier value at tt.
@@ -92,4 +104,4 @@ Each entry is a failure of the circuit or its layout met while designing, with i
 
 ## Model
 
-**Ripple loop slower than its time constant.** With the simulated parameters, τ = Cint·Cm/(k·Cs·gm5) is 16 to 17 us at tt and the ratio (Cs/Cint)·gm5/(β·gm2) is 0.38 to 0.43, twice the plan's 0.2. The chop records' ripple envelope falls at about that rate for its first decade only, then follows a tail with e-folding times of 90 to over 300 us, which sets the settling row's 0.14 to 0.64 ms at tt. The model does not carry that tail, and its cause has not been found. A slow common-mode mode of the summing nodes (their pseudo-resistors against Cs and Cint) or of the CMFB's slow path are candidates that were not tested. The model's settling figure, 7.7τ + 0.15 ms, is therefore not a prediction of the settling row.
+**Model's ripple too low with the loop running.** The model took the running ripple from Vos_int alone and read it low at 9 of 10 recorded tt seeds, 28.6% low at seed 8. The summing nodes' DC current at their level in the window, which the loop must cancel beside Vos_int, was left out. It now enters as Vos_int + I/(4·f·Cs), with I read along both held phases' servo slopes, and the running comparison meets 7 of its 9 points (the misses are in the pending list).

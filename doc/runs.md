@@ -2,7 +2,7 @@
 
 These runs cover the design review's cases that are too long, too special or too slow for CI, at tt unless a corner is named. Each entry gives the command, what it showed, and what it means for the design, and says which netlist it ran on.
 
-The entries DR1 to DR9 and the chop waveform were run on the first circuit (commit 4180a10, all blocks schematic, complementary input switches, the first CMFB and bias) and have not been repeated on the current netlist. `make recorded` repeats them on the current one, with the extracted transconductor.
+The entries DR1 to DR9 were first run on the first circuit (commit 4180a10, all blocks schematic, complementary input switches, the first CMFB and bias). `make recorded` repeats them, and the tables below give both where they differ. Its runs on the present netlist were made on commit eca8f00, whose netlists, layout script and decks are those of the commit that this document comes with, with the extracted transconductor (common-centroid input chopper) and every other block schematic. The chop waveform at fast_hot was read on the first circuit only.
 
 ## DR1: integrator input pair 2 mV off
 
@@ -27,18 +27,27 @@ The startup row powers up the whole circuit with 1 us and 1 ms supply ramps at e
 
 On the 1 ms ramp the figure is set by the ramp itself: the outputs follow vdd/2 until the supply stops at 1 ms. No corner latched.
 
-The chop bench starts every run from the hold. One more run starts with the integrator output forced to its rails (`.ic` of int_n at vdd and int_p at 0 V, supply already up, so the hold has released): `signoff sim -j 4 runs/recorded.toml chop_rail --corner tt --samples 2 --out build/runs/seeded`. It settled to within 2 uV in 0.58 and 0.40 ms for the two seeds, against 0.16 and 0.12 ms from the hold, with offset and ripple essentially unchanged (3.54 uV and 3.54 uV at worst, against 3.55 uV and 3.39 uV).
+The chop bench starts every run from the hold. One more run starts with the integrator output forced to its rails (`.ic` of int_n at vdd and int_p at 0 V, supply already up, so the hold has released): `signoff sim -j 4 runs/recorded.toml chop_rail --corner tt --samples 2 --out build/runs/seeded`, part of `make recorded`.
+
+| | first circuit, two seeds | commit eca8f00, two seeds | eca8f00 from the hold (chop bench, same seeds) |
+|---|---|---|---|
+| settling to within 2 uV | 0.58 and 0.40 ms | 0.98 and 0.58 ms | 0.22 to 0.60 ms |
+| offset | 3.54 uV at worst | 0.32 uV at worst | 0.33 uV at worst |
+| ripple | 3.54 uV at worst | 3.83 and 1.00 uV | 0.36 to 0.42 uV |
+
+From the rail the differential loop recovers within about 0.2 ms, but the summing nodes start at 0.84 V from the rail's operating point, fall to 0.72 V at 10 us and sit at 1.01 V at 100 us before they creep back to their rest level (0.87 V at 1 ms). Their pseudo-resistors' mismatch moves the ripple with that creep, which sets the 0.98 ms and is still in the ripple window at 1.2 to 1.4 ms (3.83 uV against 0.41 uV from the hold at the same seed). The settling row starts from power-up, where the hold resets the summing nodes, so this case needs a disturbance after start-up. It lies within the 1 ms row with 2% to spare, and is the slowest case recorded (see Design failures, "Ripple loop's slow tail").
 
 ## DR5: numerical floor of the chop bench
 
-`signoff sim -j 2 signoff/novrip.toml chop --corner tt --samples 2` at reltol 1e-4 (the project's setting) and again with `-D reltol=1e-5`:
+`signoff sim -j 2 signoff/novrip.toml chop --corner tt --samples 2` at reltol 1e-4 (the project's setting) and again with `-D reltol=1e-5`, both part of `make recorded` on commit eca8f00. The chop bench of the configuration also runs its own rows' points, fast_hot's at 1.6 V and the 200 ns gap, at tt here:
 
-| seed | offset, 1e-4 | offset, 1e-5 | ripple, 1e-4 | ripple, 1e-5 |
+| point, two seeds | offset, 1e-4 | offset, 1e-5 | ripple, 1e-4 | ripple, 1e-5 |
 |---|---|---|---|---|
-| 1 | 2.9962 uV | 3.0023 uV | 3.3892 uV | 3.3900 uV |
-| 2 | 3.5492 uV | 3.5526 uV | 1.4564 uV | 1.4561 uV |
+| tt | 0.044 to 0.325 uV | 0.050 to 0.324 uV | 0.356 to 0.416 uV | 0.355 to 0.412 uV |
+| tt, vdd = 1.6 V | 0.043 to 0.381 uV | 0.051 to 0.384 uV | 0.189 to 0.482 uV | 0.188 to 0.479 uV |
+| tt, 200 ns gap | 0.930 to 1.134 uV | 0.916 to 1.170 uV | 0.150 to 0.403 uV | 0.143 to 0.426 uV |
 
-Offset moved by at most 0.006 uV and ripple by under 0.001 uV, far inside the 0.3 uV that the plan allows.
+Offset moves by at most 0.036 uV and ripple by at most 0.023 uV, inside the 0.3 uV that the plan allows. On the first circuit the same two seeds moved by at most 0.006 uV. The model's running comparison (model_ripple_running) is therefore not decided by the solver: the transistors' running ripple is 0.4 to 4.2 uV over seeds and moves by under 0.03 uV here.
 
 ## DR6: the input switches' share of the noise
 
@@ -66,9 +75,9 @@ One chop run (2 ms of transient, whole circuit) takes 62 to 75 s of CPU at relto
 
 The output common mode did not move, which is the fix of DR8. The −41 uV residual is 0.4% of the correction. Its cause has not been pinned down yet: the DAC's own bench, with an ideal amplifier, gives 0.12% at code 63, and the rest is not accounted for.
 
-### Residual after cancelling, on the working tree
+### Residual after cancelling
 
-The −41 uV above was recorded on commit 4ff6267, before the input chopper, the common-mode feedback and the folding sources were reworked. We ran the same case on the working tree of 2026-12-22 (schematic, `signoff sim runs/recorded.toml dac_cancel --corner tt --samples 0 --out build/work/fn/dac_cancel`). The deck now also averages the differential voltage at the input pins and at Gm2's inputs (v(fbp) − v(fbn)) over the offset's window, 1.2 to 1.4 ms, so that the residual can be taken apart. The DAC's code-63 value comes from the DAC bench (`signoff sim signoff/novrip.toml dac --corner tt --samples 0`), which holds the outputs at vdd/2 so that v(fbp) − v(fbn) is the correction at the input.
+The −41 uV above was recorded on commit 4ff6267, before the input chopper, the common-mode feedback and the folding sources were reworked. We first ran the same case on commit 47aa7f1's netlist and repeated it with `make recorded` on commit eca8f00 (`signoff sim runs/recorded.toml dac_cancel --corner tt --samples 0`), which gave the figures below to the digits shown: +12.04 uV of residual, 39.989 dB, 0.8975 V of output common mode, 9.996 mV at the pins and 9.9987 mV at Gm2's input. The deck now also averages the differential voltage at the input pins and at Gm2's inputs (v(fbp) − v(fbn)) over the offset's window, 1.2 to 1.4 ms, so that the residual can be taken apart. The DAC's code-63 value comes from the DAC bench (`signoff sim signoff/novrip.toml dac --corner tt --samples 0`), which holds the outputs at vdd/2 so that v(fbp) − v(fbn) is the correction at the input.
 
 | quantity at tt, 1.2 to 1.4 ms | value |
 |---|---|
@@ -100,7 +109,7 @@ The same deck on a copy of commit 4ff6267 (`git archive 4ff6267`, the averages a
 | Gm2 settling 51.4 uV under the pins (9.9473 mV against 9.9987 mV) | −51.4 uV |
 | sum, against the measured −41.0 uV | −40.9 uV |
 
-The −41 uV was therefore the two transconductors' unequal gain on that netlist. Gm2's input sat 0.51% under the pins at 10 mV and 0.93% under them for the 5 mV step, which is also the gain's 0.92% shortfall (39.92 dB). The DAC's correction is not scaled by that ratio, so the ratio's error on the 10 mV showed up whole in the residual. The netlist of the working tree brings Gm2 to within 3 uV of the pins at 10 mV and the gain to 39.989 dB, which leaves the DAC's own +11.8 uV.
+The −41 uV was therefore the two transconductors' unequal gain on that netlist. Gm2's input sat 0.51% under the pins at 10 mV and 0.93% under them for the 5 mV step, which is also the gain's 0.92% shortfall (39.92 dB). The DAC's correction is not scaled by that ratio, so the ratio's error on the 10 mV showed up whole in the residual. The present netlist brings Gm2 to within 3 uV of the pins at 10 mV and the gain to 39.989 dB, which leaves the DAC's own +11.8 uV.
 
 ### Function bench with the logic setting the DAC
 
@@ -108,14 +117,16 @@ The function bench writes the DAC's word over SPI in d_cosim and cancels +10 mV 
 
 ## DR9: summing nodes started 0.3 V off
 
-`signoff sim -j 4 runs/recorded.toml chop_sum_high chop_sum_low --corner tt --samples 2 --out build/runs/seeded`, with the integrator's summing nodes forced by `.ic` to 1.12 V or 0.52 V (their operating point is 0.82 V) and the supply already up:
+The plan asks for this case at fast_hot, where junction leakage at 125 C loads the summing nodes most. `signoff sim -j 4 runs/recorded.toml chop_sum --corner fast_hot --at sum_start=1.20,0.60 --samples 2` (part of `make recorded`, commit eca8f00) forces the integrator's summing nodes by `.ic` to 1.20 V or 0.60 V at t = 0, 0.3 V either side of their operating point there (0.90 V), with the supply already up. The first circuit's run of the same case was at tt (operating point 0.82 V).
 
-| start | summing-node CM at 100 us | at 1 ms | settling, two seeds |
-|---|---|---|---|
-| 0.3 V high | 1.04 V | 0.85 to 0.86 V | 0.66 and 0.46 ms |
-| 0.3 V low | 0.55 V | 0.81 to 0.82 V | 0.16 and 0.20 ms |
+| start | summing-node CM at 100 us | at 1 ms | settling, two seeds | ripple | offset |
+|---|---|---|---|---|---|
+| 0.3 V high, fast_hot | 1.13 to 1.15 V | 0.913 V | 1.00 and 0.26 ms | 0.88 and 0.52 uV | 0.46 and 0.23 uV |
+| 0.3 V low, fast_hot | 0.81 to 0.82 V | 0.894 to 0.900 V | 0.54 and 0.18 ms | 0.05 and 0.35 uV | 0.46 and 0.23 uV |
+| 0.3 V high, tt, first circuit | 1.04 V | 0.85 to 0.86 V | 0.66 and 0.46 ms | | |
+| 0.3 V low, tt, first circuit | 0.55 V | 0.81 to 0.82 V | 0.16 and 0.20 ms | | |
 
-The differential loop settles in both cases within the 1 ms row. The common-mode path (pseudo-resistors of 22 to 35 MOhm) pulls the summing nodes back slowly, and is still about 30 mV high after 1 ms. At power-up the hold resets the summing nodes, so this case needs a disturbance after start-up.
+The common-mode path through the pseudo-resistors pulls the summing nodes back slowly, and leakage at 125 C does not hold them off: both starts end within 20 mV of the operating point by 1 ms. Started high, one seed settles at 1.00 ms, the figure's last period before the window, so it is at the edge of the 1 ms that the settling row allows after power-up. At power-up the hold resets the summing nodes, so this case needs a disturbance after start-up, and the settling row itself is met at every corner with its worst at 0.74 ms.
 
 ## Chop waveform at fast_hot
 
@@ -125,11 +136,13 @@ The output of the chop bench's sample with the largest ripple (fast_hot, sample 
 
 `signoff sim -j 4 runs/recorded.toml gap_charge --corner tt,fast_hot --samples 10` (part of `make recorded`) chops one transconductor, the extracted cell, from the clock driver and the bias block, with its outputs held at a folding node's voltage. It reads the gates in the middle of each non-overlap gap and the error charge of each gap: the differential output charge from 20 ns before the gap to 20 ns after it, less the pair's offset current over the same window.
 
-| | first circuit, fast_hot | now, tt | now, fast_hot |
-|---|---|---|---|
-| gates' common-mode jump in the gap | +116 mV | −17.5 mV | −27 mV |
-| gate difference in the gap, one sigma | 0.94 mV | 0.09 mV | 0.10 mV |
-| error charge per gap, one sigma | 12.4 and 12.1 fC | 1.05 and 1.01 fC | 1.39 and 1.34 fC |
+| | first circuit, fast_hot | one-row chopper, tt | one-row chopper, fast_hot | common-centroid chopper, tt | common-centroid chopper, fast_hot |
+|---|---|---|---|---|---|
+| gates' common-mode jump in the gap | +116 mV | −17.5 mV | −27 mV | −16.6 to −17.0 mV | −26.3 to −26.4 mV |
+| gate difference in the gap, one sigma | 0.94 mV | 0.09 mV | 0.10 mV | 0.084 and 0.039 mV | 0.093 and 0.047 mV |
+| error charge per gap, one sigma | 12.4 and 12.1 fC | 1.05 and 1.01 fC | 1.39 and 1.34 fC | 0.99 and 0.46 fC | 1.29 and 0.66 fC |
+
+The common-centroid columns come from `make recorded` on commit eca8f00, the one-row columns from the same deck on commit 814a26f. The two figures of each cell are the two gaps that the deck reads, ending at 50 and 60 us, one at each phase change. With the redrawn chopper the second gap's error charge halved while the first's stayed, so the remaining charge is no longer the same in both gaps. Its cause was not looked into.
 
 The first circuit's column comes from the same deck run on a copy of the tree at commit 01e84b6 (complementary switches, no hold capacitors, schematic). On the whole circuit the chop bench's worst ripple over six seeds at fast_hot went from 4.31 to 1.95 uV and the worst offset from 5.71 to 3.17 uV with the new switches alone (a copy of the same commit with only the transconductor and clock driver changed, schematic).
 
