@@ -75,7 +75,7 @@ recorded: $(SIM_INPUTS)
 	rm -rf $(RUN_COPY) && mkdir -p $(RUN_COPY)
 	git ls-files | tar -cf - -T - | tar -xf - -C $(RUN_COPY)
 	cd $(RUN_COPY) && patch -p1 < tests/cases/runs/integrator_offset.patch
-	$(MAKE) -C $(RUN_COPY) layout
+	cd $(RUN_COPY) && make layout
 	cd $(RUN_COPY) && signoff sim signoff/novrip.toml chop --corner tt --samples 0
 
 # each block's shortest bench at the crossings of the ranges, and the function at fs, cold, 2.0 V

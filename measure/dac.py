@@ -1,6 +1,5 @@
 """Offset DAC figures: zero, monotonic steps and full scale of the correction at the input."""
 
-import math
 import os
 import sys
 
@@ -40,27 +39,8 @@ def read_record(path):
 
 def read_zero_record(path):
     """{word: correction in V} of the zero bench, which must hold each of ZERO_WORDS once and nothing else."""
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
-    if not lines or len(lines[0]) != 2 or lines[0][0] != "supply":
-        raise MeasureError(f"{path}: the first line is not the supply")
-    record = {}
-    for fields in lines[1:]:
-        try:
-            word, correction = int(fields[0]), float(fields[1])
-        except (ValueError, IndexError) as error:
-            raise MeasureError(f"{path}: unparsed line: {' '.join(fields)[:80]}") from error
-        if len(fields) != 2 or not math.isfinite(correction):
-            raise MeasureError(f"{path}: word {word} has no single finite correction")
-        if word in record or word not in ZERO_WORDS:
-            raise MeasureError(f"{path}: word {word} repeated or not a zero word")
-        record[word] = correction
-    if len(record) != len(ZERO_WORDS):
-        raise MeasureError(f"{path}: {len(record)} words, not {len(ZERO_WORDS)}")
-    return record
+    _, record = read_word_record(path, 1, ZERO_WORDS)
+    return {word: numbers[0] for word, numbers in record.items()}
 
 
 def zero_uv(record):

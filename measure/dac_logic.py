@@ -28,8 +28,8 @@ def expected_legs(word):
     return p_side + [1 - level for level in p_side]
 
 
-def read_word_record(path, values):
-    """Supply and {word: values floats} of a record with every DAC input word exactly once, nothing else."""
+def read_word_record(path, values, words=range(WORDS)):
+    """Supply and {word: values floats} of a record with each of words exactly once, nothing else."""
     try:
         with open(path) as handle:
             lines = [line.split() for line in handle if line.strip()]
@@ -55,11 +55,11 @@ def read_word_record(path, values):
         # a NaN would pass every comparison unseen
         if not all(math.isfinite(number) for number in numbers):
             raise MeasureError(f"{path}: word {word} has a value that is not a finite number")
-        if word in record or not 0 <= word < WORDS:
-            raise MeasureError(f"{path}: word {word} repeated or out of range")
+        if word in record or word not in words:
+            raise MeasureError(f"{path}: word {word} repeated or not a word of this record")
         record[word] = numbers
-    if len(record) != WORDS:
-        raise MeasureError(f"{path}: {len(record)} words, not {WORDS}")
+    if len(record) != len(words):
+        raise MeasureError(f"{path}: {len(record)} words, not {len(words)}")
     return supply, record
 
 

@@ -43,16 +43,19 @@ NOISE_GROUPS = {
 PAIRS = r"[.]xgm[12][.]"
 
 
-def read_parameters(path):
-    """A parameter file: a JSON object holding every parameter as a finite number."""
+def read_json(path):
     try:
         with open(path) as handle:
-            values = json.load(handle)
+            return json.load(handle)
     except OSError as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
     except json.JSONDecodeError as error:
         raise MeasureError(f"{path}: not JSON: {error}") from error
-    return checked(values, path)
+
+
+def read_parameters(path):
+    """A parameter file: a JSON object holding every parameter as a finite number."""
+    return checked(read_json(path), path)
 
 
 def checked(values, where="parameters"):
@@ -90,13 +93,7 @@ def write_values(path, values):
 
 def read_values(path, names):
     """A record of named finite numbers; a missing file, name or number fails."""
-    try:
-        with open(path) as handle:
-            values = json.load(handle)
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
-    except json.JSONDecodeError as error:
-        raise MeasureError(f"{path}: not JSON: {error}") from error
+    values = read_json(path)
     if not isinstance(values, dict) or any(name not in values for name in names):
         raise MeasureError(f"{path}: needs {', '.join(names)}")
     return {name: finite_number(values[name], f"{path}: {name}") for name in names}
