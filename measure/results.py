@@ -12,13 +12,17 @@ from measure.waveform import MeasureError, finite_number
 CORNERS = ("tt", "slow_cold", "fast_hot", "ss_hot_low", "ff_cold_high")
 
 
-def read_limits(path):
-    """The [[spec]] rows of a configuration and of the files it includes, paths from the project's root."""
+def read_toml(path):
     try:
         with open(path, "rb") as handle:
-            limits = tomllib.load(handle)
+            return tomllib.load(handle)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
+
+
+def read_limits(path):
+    """The [[spec]] rows of a configuration and of the files it includes, paths from the project's root."""
+    limits = read_toml(path)
     rows = {}
     included = limits.get("include", [])
     for name in [included] if isinstance(included, str) else included:
@@ -60,11 +64,7 @@ def sources(values):
 
 def drawn_cells(path):
     """Cells that a configuration simulates from their layout: [[cell]] entries with a layout, or the library's."""
-    try:
-        with open(path, "rb") as handle:
-            config = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise MeasureError(f"cannot read {path}: {error}") from error
+    config = read_toml(path)
     library = config.get("library", {})
     if "layout" in library:
         return set(library.get("cells", []))
