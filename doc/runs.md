@@ -51,13 +51,18 @@ Offset moves by at most 0.036 uV and ripple by at most 0.023 uV, inside the 0.3 
 
 ## DR6: the input switches' share of the noise
 
-The noise row prints it at every corner (`signoff run`, bench noise, at 125 C). The four input-chopper switches in the signal path (16 devices in CH1 and CH2) give:
+The noise row prints it at every corner (bench noise, at 125 C). The figures below come from the clean-clone CI run of commit dc7c74b, with the extracted transconductor (32 switch devices of CH1 and CH2 in the signal path, with the common-centroid chopper's halves and dummies) and every other block schematic:
 
 | corner | estimate | white floor | switches | share of the floor's power | bridge, printed beside |
 |---|---|---|---|---|---|
-| tt | 30.9 nV/rtHz | 25.7 nV/rtHz | 5.0 nV/rtHz | 3.7% | 10.5 nV/rtHz |
-| slow_cold | 35.7 nV/rtHz | 29.7 nV/rtHz | 7.0 nV/rtHz | 5.6% | 10.5 nV/rtHz |
-| fast_hot | 25.4 nV/rtHz | 21.1 nV/rtHz | 3.9 nV/rtHz | 3.4% | 10.5 nV/rtHz |
+| tt | 37.83 nV/rtHz | 31.52 nV/rtHz | 4.54 nV/rtHz | 2.1% | 10.5 nV/rtHz |
+| slow_cold | 41.43 nV/rtHz | 34.52 nV/rtHz | 7.28 nV/rtHz | 4.4% | 10.5 nV/rtHz |
+| fast_hot | 34.32 nV/rtHz | 28.60 nV/rtHz | 3.43 nV/rtHz | 1.4% | 10.5 nV/rtHz |
+| ss_hot_low | 35.13 nV/rtHz | 29.27 nV/rtHz | 7.29 nV/rtHz | 6.2% | 10.5 nV/rtHz |
+| ff_cold_high | 40.38 nV/rtHz | 33.65 nV/rtHz | 3.42 nV/rtHz | 1.0% | 10.5 nV/rtHz |
+| fs_hot_low | 35.28 nV/rtHz | 29.40 nV/rtHz | 7.28 nV/rtHz | 6.1% | 10.5 nV/rtHz |
+
+The first circuit read 30.9, 35.7 and 25.4 nV/rtHz at tt, slow_cold and fast_hot, with the switches at 3.4 to 5.6% of the power. The estimate has risen since with the bias and core repairs (the folding sources' larger share), not with the switches.
 
 ## DR7: simulation time
 
