@@ -62,7 +62,7 @@ The noise row prints it at every corner (bench noise, at 125 C). The figures bel
 | ff_cold_high | 40.38 nV/rtHz | 33.65 nV/rtHz | 3.42 nV/rtHz | 1.0% | 10.5 nV/rtHz |
 | fs_hot_low | 35.28 nV/rtHz | 29.40 nV/rtHz | 7.28 nV/rtHz | 6.1% | 10.5 nV/rtHz |
 
-The first circuit read 30.9, 35.7 and 25.4 nV/rtHz at tt, slow_cold and fast_hot, with the switches at 3.4 to 5.6% of the power. The estimate has risen since with the bias and core repairs (the folding sources' larger share), not with the switches.
+The first circuit read 30.9, 35.7 and 25.4 nV/rtHz at tt, slow_cold and fast_hot, with the switches at 3.4 to 5.6% of the power. The estimate has risen since then while the switches' share has not, so the rise lies in other devices; which ones was not traced here.
 
 ## DR7: simulation time
 
