@@ -9,7 +9,7 @@ import tomllib
 from measure.deck import run_main
 from measure.waveform import MeasureError, finite_number
 
-CORNERS = ("tt", "slow_cold", "fast_hot", "ss_hot_low", "ff_cold_high")
+CORNERS = ("tt", "slow_cold", "fast_hot", "ss_hot_low", "ff_cold_high", "fs_hot_low")
 
 
 def read_toml(path):

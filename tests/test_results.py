@@ -44,19 +44,19 @@ def test_table_names_unrun_corners_and_the_netlist(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\noffset,tt sample 1,4.5,uV,schematic\noffset,tt sample 2,6.5,uV,schematic\n")
     text = table({"offset": OFFSET}, read_values(str(path)))
-    assert "| offset | at most 15 uV | 6.5 | not run | not run | not run | not run | schematic |" in text
+    assert "| offset | at most 15 uV | 6.5 | not run | not run | not run | not run | not run | schematic |" in text
 
 
 def test_mixed_netlists_are_both_named(tmp_path):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\noffset,tt,4.5,uV,extracted\noffset,fast_hot,6.5,uV,schematic\n")
     text = table({"offset": OFFSET}, read_values(str(path)))
-    assert text.endswith("| offset | at most 15 uV | 4.5 | not run | 6.5 | not run | not run | extracted, schematic |")
+    assert text.endswith("| offset | at most 15 uV | 4.5 | not run | 6.5 | not run | not run | not run | extracted, schematic |")
 
 
 def test_row_without_values_is_not_run():
     text = table({"offset": OFFSET}, {})
-    assert text.endswith("| offset | at most 15 uV | not run | not run | not run | not run | not run | not run |")
+    assert text.endswith("| offset | at most 15 uV | not run | not run | not run | not run | not run | not run | not run |")
 
 
 @pytest.mark.parametrize(
@@ -94,7 +94,7 @@ def test_corners_outside_the_row_are_named_so(tmp_path):
     path.write_text("row,where,value,unit,netlist\nsupply_current,tt,181.8,uA,schematic\n")
     spec = {"name": "supply_current", "max": 300, "unit": "uA", "corners": ["tt"]}
     text = table({"supply_current": spec}, read_values(str(path)))
-    assert "| 181.8 | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | schematic |" in text
+    assert "| 181.8 | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | not a corner of the row | schematic |" in text
 
 
 def test_limits_follow_the_include(tmp_path, monkeypatch):
