@@ -283,7 +283,7 @@ With every row met in the clean-clone CI run of fd040cd, a further review read t
      - The model was compared with the transistors only with the ripple loop held, on the ground that the running ripple sits at the numerical floor (DR5). The records say otherwise: 0.4 to 4.2 uV over 30 seeds at tt, against 0.006 uV moved by a ten times tighter reltol. The model read that ripple low at 9 of 10 recorded seeds.
      - serious
      - The model bench runs the chop deck to its step with the loop running, which gives the chop bench's ripple at the same seed to 0.1%, and the model adds the summing nodes' DC current to Vos_int.
-     - model_ripple_running row: met at 7 of 9 points, 58.4% at fast_hot sample 2 and 22.4% at slow_cold sample 3, in the pending list with its attempts; a factor of two in Vos_int, gm2, Cm or β caught on the records in ``tests/cases/model``
+     - model_ripple_running row, not met: on the netlist of fd040cd 7 of 9 points met (58.4% at fast_hot sample 2, 22.4% at slow_cold sample 3), but on the present netlist, with the integrator's new output reference, the model reads 52% to 2168% high and its bench stops at 3 of 9 points (CI run of dc7c74b); both rows stand in the pending list. A factor of two in Vos_int, gm2, Cm or β is caught on the records in ``tests/cases/model``
    * - DR46
      - The model's τ of 16 to 17 us did not predict the chop records' tail of 90 to 300 us.
      - minor

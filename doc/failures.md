@@ -104,4 +104,4 @@ Each entry is a failure of the circuit or its layout met while designing, with i
 
 ## Model
 
-**Model's ripple too low with the loop running.** The model took the running ripple from Vos_int alone and read it low at 9 of 10 recorded tt seeds, 28.6% low at seed 8. The summing nodes' DC current at their level in the window, which the loop must cancel beside Vos_int, was left out. It now enters as Vos_int + I/(4·f·Cs), with I read along both held phases' servo slopes, and the running comparison meets 7 of its 9 points (the misses are in the pending list).
+**Model's ripple too low with the loop running.** The model took the running ripple from Vos_int alone and read it low at 9 of 10 recorded tt seeds, 28.6% low at seed 8. The summing nodes' DC current at their level in the window, which the loop must cancel beside Vos_int, was left out. It now enters as Vos_int + I/(4·f·Cs), with I read along both held phases' servo slopes, and on the netlist of fd040cd the running comparison met 7 of its 9 points. It has not been refitted to the integrator's new output reference, on which it reads far high and its bench stops at three points (pending list).
