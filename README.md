@@ -17,7 +17,7 @@ The whole amplifier exists as hand-written transistor netlists and does its job 
 
 ## Results
 
-The figures come from the whole run `signoff run signoff/novrip.toml` of commit dc7c74b, made by `.ci/run` on a clean clone with an empty HOME, which CI repeats on every landing with the same seeds. In every whole-circuit bench Gm1 and Gm2 are the extracted transconductor and every other block is the schematic, and the Netlist column says so, read off each run's own netlist (cells.spice in each run folder). Model rows say model, and the logic rows come from the RTL in Icarus and from the routed netlist, which signoff marks "configured". Each cell of the table is the worst value at that corner: over 6 fixed-seed mismatch samples for the chop rows, the function at ss_hot_low, the integrator's gain and the DAC's zero, over 3 for the model rows, and at 125 C at every corner for noise. The table is made by `python3 -m measure.results signoff/novrip.toml build/signoff/novrip/spec/values.csv` after that run.
+The table comes from the whole run `signoff run signoff/novrip.toml` of commit 7588a69, made by `.ci/run` on a clean clone with an empty HOME, before the input chopper was redrawn and the integrator's output reference changed, so it has no fs_hot_low column and no running model row. The figures of the present netlist, from the clean-clone CI run of commit dc7c74b, are under Status below; the table has not been made again from that run. In every whole-circuit bench Gm1 and Gm2 are the extracted transconductor and every other block is the schematic. measure.results now reads that from each run's own netlist (cells.spice in each run folder); the table below was made before, from signoff's netlist field. Model rows say model, and the logic rows come from the RTL in Icarus and from the routed netlist, which signoff marks "configured". Each cell of the table is the worst value at that corner: over 6 fixed-seed mismatch samples for the chop rows, the function at ss_hot_low, the integrator's gain and the DAC's zero, over 3 for the model rows, and at 125 C at every corner for noise. The table is made by `python3 -m measure.results signoff/novrip.toml build/signoff/novrip/spec/values.csv` after that run.
 
 | Row | Limit | tt | slow_cold | fast_hot | ss_hot_low | ff_cold_high | Netlist |
 |---|---|---|---|---|---|---|---|
@@ -136,4 +136,4 @@ Benches are plain ngspice decks in `benches/`. They drive the real bridge (four 
 
 Every block of the specification exists as a transistor netlist, the input transconductor is drawn and extracted with its chopper and pair in common-centroid, and the configuration logic, the Python model and the planted faults are built. The folded cascode and the output stage are not drawn yet and stand in `signoff/pending`.
 
-The clean-clone CI run of commit dc7c74b met every row with a transistor bench at every corner over its seeds, with the new fs_hot_low corner among them: offset at most 1.64 uV, ripple at most 3.42 uV, settling at most 0.72 ms, noise at most 41.4 nV/rtHz, local loops at least 50.6 degrees and function error at most 1.36% (fs_hot_low). The model's rows did not hold on that netlist. The model bench stopped at three of its nine points, because its held servo puts the integrator's summing nodes more than 100 mV from their running level since the integrator's output reference changed, and the running comparison read 52 to 2168% high where it ran. Both model rows stand in the pending list with their figures, and the model has not been refitted. That run took longer than 80 minutes of wall time on 8 cores, past the 40 minutes that CI aims at. The chop runs of our own rows at fast_hot (18 of them) and the model bench's running transients (9) are its longest part, and shortening their windows is the next step. The Design review document keeps the review's findings, Design failures the failures met while designing and Bench and measurement repairs the benches' own, all under `doc/`.
+In the clean-clone CI run of commit dc7c74b, every row with a transistor bench whose runs had finished when this was written (all but the 200 ns gap rows at fast_hot) was met at every corner over its seeds, with the new fs_hot_low corner among them: offset at most 1.64 uV, ripple at most 3.42 uV, settling at most 0.72 ms, noise at most 41.4 nV/rtHz, local loops at least 50.6 degrees and function error at most 1.36% (fs_hot_low). The model's rows did not hold on that netlist. The model bench stopped at three of its nine points, because its held servo puts the integrator's summing nodes more than 100 mV from their running level since the integrator's output reference changed, and the running comparison read 52 to 2168% high where it ran. Both model rows stand in the pending list with their figures, and the model has not been refitted. That run took longer than 80 minutes of wall time on 8 cores, past the 40 minutes that CI aims at. The chop runs of our own rows at fast_hot (18 of them) and the model bench's running transients (9) are its longest part, and shortening their windows is the next step. The Design review document keeps the review's findings, Design failures the failures met while designing and Bench and measurement repairs the benches' own, all under `doc/`.
