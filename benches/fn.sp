@@ -1,7 +1,10 @@
 novrip function bench: the configuration logic writes the DAC to cancel a bridge imbalance, then a full-scale 1 kHz bridge signal
 * the schedule below is read by measure/function.py
 .param tramp=10u
-.param t_signal=0.5m t_measure=1.0m t_stop=2.0m
+.param t_signal=0.3m t_measure=0.6m t_stop=1.6m
+* The frame is written by 0.13 ms and the output has settled from it by 0.2 ms; the error
+* is taken over one whole period of the signal from 0.6 ms, where the ripple loop's slow
+* tail is microvolts against the 10 mV signal.
 .csparam t_measure={t_measure}
 .param amplitude=10m
 * KLU solves this circuit in about three quarters of Sparse 1.3's time, to the same figures on the chop bench at tt
@@ -87,6 +90,9 @@ xdac_gain0 gain0_u dac_gain0 vdd pin_driver
 xdut vdd 0 inp inn outp outn ph1 ph2 rrl_en dac_en dac_sign
 + dac_code5 dac_code4 dac_code3 dac_code2 dac_code1 dac_code0 dac_gain1 dac_gain0 novrip
 
+* time steps as on the chop bench: up to 500 ns between the chopping edges
+.tran 20n {t_stop} 0 500n
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -98,7 +104,7 @@ set xtrtol=7
 save v(outp) v(outn) v(inp) v(inn) v(bp) v(bn) v(vdd)
 + v(rrl_en) v(dac_en) v(dac_sign) v(dac_code5) v(dac_code4) v(dac_code3) v(dac_code2) v(dac_code1) v(dac_code0)
 + v(dac_gain1) v(dac_gain0)
-tran 20n 2.0m 0 100n
+run
 let vod = v(outp) - v(outn)
 let vsig = v(inp) - v(bp) + v(bn) - v(inn)
 let cm_offset = (v(outp) + v(outn) - v(vdd)) / 2

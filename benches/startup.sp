@@ -15,8 +15,9 @@ vsign bn inn 0
 * ripple loop on, DAC off
 xdut vdd 0 inp inn outp outn ph1 ph2 vdd 0 0 0 0 0 0 0 0 0 0 novrip
 
-* long enough for the slow ramp and 0.4 ms after it
-.tran 20n 1.4m 0 100n
+* long enough for the ramp and 0.4 ms after it; time steps as on the chop bench, up to
+* 500 ns between the chopping edges
+.tran 20n {tramp+0.4m} 0 500n
 .control
 set wr_singlescale
 set wr_vecnames

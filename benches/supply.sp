@@ -17,7 +17,8 @@ xdut vdd 0 inp inn outp outn ph1 ph2 vdd 0 0 0 0 0 0 0 0 0 0 novrip
 
 .control
 save i(vdd)
-tran 20n 0.5m 0 100n
+* time steps as on the chop bench: up to 500 ns between the chopping edges
+tran 20n 0.5m 0 500n
 meas tran idd avg i(vdd) from=0.3m to=0.5m
 let idd_ua = -idd * 1e6
 echo "idd_ua = $&idd_ua"

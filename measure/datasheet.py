@@ -18,7 +18,7 @@ LOGIC = {"RTL, Icarus", "routed netlist", "routed layout"}
 
 # parameter, rows whose values it gathers, conditions, unit, kind of run
 ENTRIES = (
-    ("Closed-loop gain", ("gain", "gain_fast_hot_low", "gain_ss_hot_low"), "three corners and two crossings, 6 seeds each", "dB", WHOLE),
+    ("Closed-loop gain", ("gain", "gain_fast_hot_low", "gain_ss_hot_low"), "three corners and two crossings, 6 seeds each; at ss_hot_low fitted to the function bench's signal", "dB", WHOLE),
     ("Residual input offset, magnitude", ("offset", "offset_fast_hot_low"), "three corners and fast_hot at 1.6 V, 6 seeds each, no trim", "uV", WHOLE),
     ("Output ripple at 50 kHz, input-referred", ("ripple", "ripple_fast_hot_low"), "ripple loop on, three corners and fast_hot at 1.6 V, 6 seeds each", "uV", WHOLE),
     ("Offset and ripple settling", ("settling",), "to within 2 uV, from power-up, three corners, 6 seeds each", "ms", WHOLE),
@@ -30,7 +30,7 @@ ENTRIES = (
     ("Supply current", ("supply_current",), "tt, bridge excluded", "uA", WHOLE),
     ("Start-up time", ("startup",), "1 us and 1 ms supply ramps", "us", WHOLE),
     ("PSRR at DC", ("psrr",), "100 mV supply step", "dB", WHOLE),
-    ("Output common mode, DAC at code 63", ("function_common_mode",), "function bench", "mV", WHOLE),
+    ("Output common mode, DAC at code 63", ("function_common_mode", "function_common_mode_ss_hot_low"), "function bench, six corners and 6 seeds at ss_hot_low", "mV", WHOLE),
     ("DAC correction at code 0 or disabled", ("dac_zero",), "every gain and sign", "uV", WHOLE),
     ("DAC full-scale error", ("dac_full_scale",), "code 63, every gain and sign", "%", WHOLE),
     ("DAC steps against the code's direction", ("dac_monotonic",), "every code, gain and sign", "steps", WHOLE),

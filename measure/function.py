@@ -1,10 +1,10 @@
-"""Function bench figures: error against 100 times the bridge signal, output common mode, the pins' word."""
+"""Function bench figures: error against 100 times the bridge signal, the gain fitted to it, output common mode, the pins' word."""
 
 import math
 import os
 
 from measure.deck import deck_params, print_figure, run_dir, run_main
-from measure.waveform import MeasureError, delay_removed_error_pct, mean_over, read_table
+from measure.waveform import MeasureError, delay_removed_error_pct, fitted_gain, mean_over, read_table
 
 GAIN = 100.0
 MAX_DELAY = 50e-6
@@ -71,10 +71,12 @@ def main():
     error, delay = delay_removed_error_pct(
         table["scale"], table["vod"], GAIN * table["vsig"], schedule["t_measure"], schedule["t_stop"], MAX_DELAY
     )
+    gain = fitted_gain(table["scale"], table["vod"], table["vsig"], schedule["t_measure"], schedule["t_stop"], delay)
     common_mode = mean_over(table["scale"], table["cm_offset"], schedule["t_measure"], schedule["t_stop"])
     word = pin_word(read_pins(os.path.join(folder, "fn_pins.txt")))
     print_figure("error_pct", error)
     print_figure("delay_us", delay * 1e6)
+    print_figure("gain_db", 20 * math.log10(gain))
     print_figure("out_cm_mv", common_mode * 1e3)
     print_figure("dac_word", word)
 

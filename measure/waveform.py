@@ -191,3 +191,25 @@ def delay_removed_error_pct(t, out, reference, t0, t1, max_delay, step=50e-9):
     if rms_reference == 0:
         raise MeasureError("the reference is zero over the window")
     return 100.0 * rms_error / rms_reference, delay
+
+
+def fitted_gain(t, out, signal, t0, t1, delay, step=50e-9):
+    """Gain of out against signal delayed by delay, least squares with an offset, over t0 to t1.
+
+    out is taken as gain * signal(t - delay) + offset; a gain that is not positive is refused.
+    """
+    grid = np.arange(t0, t1, step)
+    if len(grid) < 100:
+        raise MeasureError("window too short for the gain fit")
+    if t0 - delay < t[0]:
+        raise MeasureError("the delayed signal reaches before the record")
+    measured = np.interp(grid, t, out)
+    wanted = np.interp(grid - delay, t, signal)
+    centred = wanted - wanted.mean()
+    power = float(np.sum(centred**2))
+    if power == 0:
+        raise MeasureError("the signal does not move over the window")
+    gain = float(np.sum(centred * (measured - measured.mean())) / power)
+    if not gain > 0:
+        raise MeasureError(f"fitted gain {gain:.4g} is not positive")
+    return gain

@@ -37,10 +37,10 @@ NOISE_TEMP_C = 125.0
 SCHEDULE = {"t_final": 0.1e-3, "t_step": 0.2e-3, "t_step_end": 0.22e-3, "t_gain": 0.24e-3, "t_stop": 0.3e-3}
 RRL_EN_FIELD = 9
 
-# The chop deck's own power-up up to its bridge step. The summing nodes' common mode still
-# creeps through the pseudo-resistors in the ripple window, and the ripple moves with it,
-# so no shorter start gives the chop bench's figure.
-RUNNING = {"t_window": 1.2e-3, "t_stop": 1.4e-3}
+# The running transient is the chop deck's own power-up up to its bridge step, measured over
+# the chop deck's offset window (t_final to t_step). The summing nodes' common mode still
+# creeps through the pseudo-resistors in that window, and the ripple moves with it, so no
+# shorter start gives the chop bench's figure.
 SUMMING = ["xdut.xcore.xrrl.sum_p", "xdut.xcore.xrrl.sum_n"]
 
 # Capacitors found between two nets of a cell in the run's netlist, summed, each simulated
@@ -85,6 +85,13 @@ def replace_once(text, pattern, replacement, what):
     return result
 
 
+def require_once(text, pattern, what):
+    """A deck line that must be there exactly once."""
+    count = len(re.findall(pattern, text, flags=re.MULTILINE))
+    if count != 1:
+        raise MeasureError(f"{what}: {count} matches of {pattern!r}")
+
+
 def absolute_includes(text, root=ROOT):
     return re.sub(r"^\.include\s+(?!/)(\S+)", lambda m: f".include {os.path.join(root, m.group(1))}", text, flags=re.MULTILINE)
 
@@ -95,11 +102,17 @@ def with_run_files(text, header, netlist, title):
     return f"{title}\n.include {header}\n.include {netlist}\n{absolute_includes(body)}"
 
 
-def ripple_deck(chop_text, schedule=SCHEDULE):
-    """The chop deck with the ripple loop held and the schedule cut short."""
+def with_schedule(chop_text, schedule):
+    """The chop deck with its schedule line replaced; its transient must end at t_stop."""
     params = " ".join(f"{name}={value * 1e3:g}m" for name, value in schedule.items())
     text = replace_once(chop_text, r"^\.param t_final=.*$", f".param {params}", "chop schedule")
-    text = replace_once(text, r"^(tran \S+) \S+", rf"\g<1> {schedule['t_stop'] * 1e3:g}m", "chop transient")
+    require_once(text, r"^\.tran \S+ \{t_stop\}", "chop transient")
+    return text
+
+
+def ripple_deck(chop_text, schedule=SCHEDULE):
+    """The chop deck with the ripple loop held and the schedule cut short."""
+    text = with_schedule(chop_text, schedule)
 
     def hold(match):
         fields = match.group(0).split()
@@ -203,7 +216,7 @@ def held_parameters(folder, temp_c):
     values["a_out"] = sum(stage) / 2
     values["cm"] = sum(miller) / 2
     offset = read_row(os.path.join(folder, "integrator_offset.txt"), ["summing", "integrated"])
-    # The servo holds the summing nodes at minus the integrator's offset.
+    # The servo holds the summing nodes at minus the integrator's offset, their common mode at ref_in.
     values["vos_int"] = -offset["summing"]
     values["gm5"] = at_frequency(folder, "gm5.txt", ["gm5"], TEST_FREQUENCY)["gm5"]
     table = read_table(os.path.join(folder, "integrator_gain.txt"), ["integrator_gain", "zero"])
@@ -229,18 +242,38 @@ def ripple_error_pct(model, transistors):
     return 100 * abs(model - transistors) / transistors
 
 
+def chop_schedule(chop_text):
+    """The chop deck's schedule line, as names and SPICE numbers in seconds."""
+    lines = re.findall(r"^\.param (t_final=.*)$", chop_text, flags=re.MULTILINE)
+    if len(lines) != 1:
+        raise MeasureError("chop deck: no single schedule line")
+    pairs = [field.split("=", 1) for field in lines[0].split()]
+    if any(len(pair) != 2 for pair in pairs):
+        raise MeasureError(f"chop deck: schedule line {lines[0]!r} is not NAME=VALUE fields")
+    schedule = {name: spice_number(value) for name, value in pairs}
+    missing = {"t_final", "t_step", "t_stop"} - set(schedule)
+    if missing:
+        raise MeasureError(f"chop deck: schedule has no {', '.join(sorted(missing))}")
+    return schedule
+
+
+def running_window(chop_text):
+    """The chop deck's offset and ripple window, where the running transient is measured and ends."""
+    schedule = chop_schedule(chop_text)
+    return {"t_window": schedule["t_final"], "t_stop": schedule["t_step"]}
+
+
 def running_deck(chop_text):
     """The chop deck up to its bridge step, with the summing nodes saved."""
-    stop = re.findall(r"^\.param t_final=\S+ t_step=(\S+)", chop_text, flags=re.MULTILINE)
-    if len(stop) != 1:
-        raise MeasureError("chop deck: no single t_step")
-    text = replace_once(chop_text, r"^(tran \S+) \S+", rf"\g<1> {stop[0]}", "chop transient")
+    schedule = chop_schedule(chop_text)
+    schedule["t_stop"] = schedule["t_step"]
+    text = with_schedule(chop_text, schedule)
     text = replace_once(text, r"^(save .*)$", rf"\g<1> {' '.join(f'v({node})' for node in SUMMING)}", "chop saves")
     summing = f"let summing = ({' + '.join(f'v({node})' for node in SUMMING)}) / 2"
     return replace_once(text, r"^wrdata chop\.txt .*$", f"{summing}\nwrdata running.txt vod summing", "chop record")
 
 
-def running_ripple(folder, gain, schedule=RUNNING):
+def running_ripple(folder, gain, schedule):
     """Ripple over the window referred to the input by the given gain, its settling from the start, and the integrator's drift over the window."""
     table = read_table(os.path.join(folder, "running.txt"), ["vod", "summing"])
     t, vod = table["scale"], table["vod"]
@@ -389,9 +422,9 @@ def main():
 
     # the transistors' ripple, loop running, as the chop bench reads it
     with open(CHOP_DECK) as handle:
-        text = running_deck(handle.read())
-    run_ngspice(folder, "running", with_run_files(text, header, netlist_path, "novrip model bench: chop deck up to the bridge step, ripple loop running"))
-    running = running_ripple(folder, 10 ** (measured_gain_db / 20))
+        chop_text = handle.read()
+    run_ngspice(folder, "running", with_run_files(running_deck(chop_text), header, netlist_path, "novrip model bench: chop deck up to the bridge step, ripple loop running"))
+    running = running_ripple(folder, 10 ** (measured_gain_db / 20), running_window(chop_text))
 
     # charge of the input chopper's gaps
     with open(GAP_DECK) as handle:

@@ -23,7 +23,7 @@ PARAMETERS = {
     "cint_n": "integrating capacitance between int_n and sum_p",
     "ios_phase1": "differential offset current into the Miller stage, phase 1 held",
     "ios_phase2": "differential offset current into the Miller stage, phase 2 held",
-    "vos_int": "integrator's input offset in the whole circuit",
+    "vos_int": "integrator's input offset in the whole circuit, its inputs' common mode at ref_in as the running loop keeps it",
     "gm5": "transconductance of Gm5, its current into O held at AC ground",
     "a_int": "integrator's DC gain",
 }

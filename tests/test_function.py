@@ -5,7 +5,7 @@ import pytest
 
 from measure import function
 from measure.function import PINS, pin_word, read_pins
-from measure.waveform import MeasureError
+from measure.waveform import MeasureError, fitted_gain
 
 # rrl_en, dac_en, code 63, gain 0, sign 0: the frame that cancels +10 mV
 CANCEL_WORD = 0xDF8
@@ -106,3 +106,24 @@ def test_function_main_refuses_a_missing_record(tmp_path, monkeypatch, capsys):
     (tmp_path / "fn_pins.txt").unlink()
     with pytest.raises(MeasureError):
         run_main(tmp_path, monkeypatch, capsys)
+
+
+def test_function_main_fits_the_gain(tmp_path, monkeypatch, capsys):
+    write_function_run(tmp_path, 98.5)
+    assert run_main(tmp_path, monkeypatch, capsys)["gain_db"] == pytest.approx(20 * math.log10(98.5), abs=1e-3)
+    write_function_run(tmp_path, 50.0)
+    assert run_main(tmp_path, monkeypatch, capsys)["gain_db"] == pytest.approx(20 * math.log10(50.0), abs=1e-3)
+
+
+def test_fitted_gain_ignores_an_offset_and_refuses_an_inverted_or_flat_signal():
+    t = np.linspace(0.0, 2.0e-3, 20001)
+    vsig = 5e-3 * np.sin(2 * math.pi * 1e3 * t)
+    out = 98.5 * np.interp(t - 4e-6, t, vsig) + 4e-3
+    assert fitted_gain(t, out, vsig, 1.0e-3, 2.0e-3, 4e-6) == pytest.approx(98.5, rel=1e-4)
+    assert fitted_gain(t, 2 * out, vsig, 1.0e-3, 2.0e-3, 4e-6) == pytest.approx(197.0, rel=1e-4)
+    with pytest.raises(MeasureError):
+        fitted_gain(t, -out, vsig, 1.0e-3, 2.0e-3, 4e-6)
+    with pytest.raises(MeasureError):
+        fitted_gain(t, out, np.zeros_like(t), 1.0e-3, 2.0e-3, 4e-6)
+    with pytest.raises(MeasureError):
+        fitted_gain(t, out, vsig, 1.0e-3, 1.001e-3, 4e-6)

@@ -42,8 +42,8 @@ def test_ripple_deck_holds_the_loop_and_cuts_the_schedule():
     assert instance[bench.RRL_EN_FIELD] == "0"
     assert instance[bench.RRL_EN_FIELD - 1] == "ph2"
     assert ".param t_final=0.1m t_step=0.2m t_step_end=0.22m t_gain=0.24m t_stop=0.3m" in deck
-    assert "tran 20n 0.3m 0 100n" in deck
-    assert "2.0m" not in deck.split(".control")[1]
+    assert deck.count("t_stop=") == 1
+    assert ".tran 20n {t_stop} 0 500n" in deck
 
 
 def test_ripple_deck_refuses_a_changed_chop_deck():
@@ -51,17 +51,32 @@ def test_ripple_deck_refuses_a_changed_chop_deck():
         bench.ripple_deck(chop_text().replace(".param t_final", ".param t_begin"))
     with pytest.raises(MeasureError):
         bench.ripple_deck(chop_text().replace("ph1 ph2 vdd 0", "ph1 ph2 0 0"))
+    with pytest.raises(MeasureError):
+        bench.ripple_deck(chop_text().replace(".tran 20n {t_stop}", ".tran 20n 1.6m"))
 
 
 def test_running_deck_stops_at_the_step_and_saves_the_summing_nodes():
     deck = bench.running_deck(chop_text())
     instance = [line for line in deck.splitlines() if line.startswith("xdut ")][0].split()
     assert instance[bench.RRL_EN_FIELD] == "vdd"
-    assert "tran 20n 1.4m 0 100n" in deck
+    assert ".param t_final=1.2m t_step=1.4m t_step_end=1.45m t_gain=1.5m t_stop=1.4m" in deck
+    assert ".tran 20n {t_stop} 0 500n" in deck
     assert "v(xdut.xcore.xrrl.sum_p) v(xdut.xcore.xrrl.sum_n)" in deck
     assert "wrdata running.txt vod summing" in deck
     with pytest.raises(MeasureError):
         bench.running_deck(chop_text().replace("save ", "* save "))
+    with pytest.raises(MeasureError):
+        bench.running_deck(chop_text().replace("t_step=1.4m", "t_begin=1.4m"))
+
+
+def test_running_window_is_the_chop_decks_offset_window():
+    assert bench.running_window(chop_text()) == {"t_window": pytest.approx(1.2e-3), "t_stop": pytest.approx(1.4e-3)}
+    text = ".param t_final=0.9m t_step=1.1m t_stop=1.3m\n"
+    assert bench.running_window(text) == {"t_window": pytest.approx(0.9e-3), "t_stop": pytest.approx(1.1e-3)}
+    with pytest.raises(MeasureError):
+        bench.running_window(".param t_final=0.9m t_step 1.1m\n")
+    with pytest.raises(MeasureError):
+        bench.running_window("no schedule\n")
 
 
 def test_run_files_replace_the_title_and_make_includes_absolute():
@@ -211,7 +226,7 @@ def test_running_ripple_of_a_known_triangle(tmp_path):
     vod = 0.02 * triangle * (1 + 4 * np.exp(-t / 0.1e-3)) + 1e-3
     summing = 0.80 + 0.01 * (t / 1.4e-3)
     write(tmp_path, "running.txt", ["time", "vod", "summing"], np.column_stack([t, vod, summing]))
-    figures = bench.running_ripple(str(tmp_path), 100.0)
+    figures = bench.running_ripple(str(tmp_path), 100.0, {"t_window": 1.2e-3, "t_stop": 1.4e-3})
     assert figures["ripple_uv"] == pytest.approx(0.02 * 8 / math.pi**2 / 100 * 1e6, rel=1e-3)
     assert figures["offset_uv"] == pytest.approx(10.0, rel=1e-3)
     assert figures["summing_v"] == pytest.approx(0.80 + 0.01 * 1.3 / 1.4, rel=1e-4)

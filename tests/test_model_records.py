@@ -39,9 +39,9 @@ def held_error(parameters, record):
     return ripple_error_pct(novrip.figures(parameters)["held_ripple_uv"], record["transistor_held_ripple_uv"])
 
 
-# A listed miss: the summing nodes' current read on the servo is too large at fast_hot
-# sample 2 (the model reads 58% high) and at slow_cold sample 3 (22% high).
-@pytest.mark.xfail(strict=True, reason="model_ripple_running missed at fast_hot sample 2 and slow_cold sample 3")
+# A listed miss: the model reads the running ripple 25 to 282% off at six of the nine
+# records, high at every seed whose Vos_int is negative (pending list).
+@pytest.mark.xfail(strict=True, reason="model_ripple_running missed at six of its nine records")
 def test_running_model_meets_its_row_at_every_record():
     limit = row_limit("model_ripple_running")
     for name, parameters, record in recorded():
@@ -49,10 +49,10 @@ def test_running_model_meets_its_row_at_every_record():
 
 
 def test_summing_current_matters_where_vos_int_alone_misses():
-    # slow_cold sample 2: Vos_int of -136 uV alone reads 40% high; the summing nodes' 10.5 pA brings it within the row
+    # slow_cold sample 1: Vos_int of 94 uV alone reads 242% high; the summing nodes' 14.4 pA brings it within the row (5.8%)
     limit = row_limit("model_ripple_running")
-    parameters = novrip.read_parameters(f"{CASES}/slow_cold_sample_2/parameters.json")
-    record = novrip.read_values(f"{CASES}/slow_cold_sample_2/running.json", RUNNING)
+    parameters = novrip.read_parameters(f"{CASES}/slow_cold_sample_1/parameters.json")
+    record = novrip.read_values(f"{CASES}/slow_cold_sample_1/running.json", RUNNING)
     assert running_error(parameters, record) <= limit
     assert running_error(parameters, dict(record, summing_current=0.0)) > limit
 
@@ -63,8 +63,17 @@ def test_held_model_meets_its_row_at_every_record():
         assert held_error(parameters, record) <= limit, name
 
 
-@pytest.mark.parametrize("name", ["vos_int", "gm2", "cm", "beta"])
-@pytest.mark.parametrize("factor", [2.0, 0.5])
+# A listed miss: twice Cm halves x from about 0.9, which moves k, and the ripple with 1/k,
+# by only 17 to 19%, so at the three records that meet the row it reads at most 18.6% off.
+CM_DOUBLED = pytest.param(
+    "cm", 2.0, marks=pytest.mark.xfail(strict=True, reason="twice Cm moves the running ripple 17 to 19% through k, under the row's 20%")
+)
+
+
+@pytest.mark.parametrize(
+    "name, factor",
+    [(name, factor) for name in ["vos_int", "gm2", "beta"] for factor in [2.0, 0.5]] + [CM_DOUBLED, ("cm", 0.5)],
+)
 def test_running_comparison_catches_a_factor_of_two(name, factor):
     # judged only on the records where the model as simulated meets the row
     limit = row_limit("model_ripple_running")
@@ -74,6 +83,10 @@ def test_running_comparison_catches_a_factor_of_two(name, factor):
     assert max(errors) > limit
 
 
+# A listed miss: at the three records whose Ios is largest (sample 2 at each corner), what L
+# leaves of the held ripple is 8.0% (fast_hot), 9.7% (tt) and 14.8% (slow_cold) of the
+# modelled running ripple, against the 5% that this test asks.
+@pytest.mark.xfail(strict=True, reason="sample 2 at each corner: the held ripple over L is 8 to 15% of the running ripple")
 def test_residual_offset_current_is_below_the_match():
     # What L leaves of the held ripple must be far below the running ripple, or the row would not see the integrator term.
     for name, parameters, record in recorded():

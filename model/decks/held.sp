@@ -38,13 +38,21 @@ vshort_n short_n 0 dc 0
 iprobe outn outp dc 0 ac 0
 
 * The integrator's DC feedback while it runs, in parallel with the hold switches, which
-* short it out while rrl_en is low. Buffers sense the outputs, so that nothing but Cint
-* loads them, and 1 kOhm drives the summing nodes against their 22 to 35 MOhm
+* short it out while rrl_en is low. Buffers sense the outputs' difference, so that nothing
+* but Cint loads them, and 1 kOhm drives the summing nodes against their 22 to 35 MOhm
 * pseudo-resistors. A drive on the servo moves Gm5, and vshift moves the summing nodes
 * together.
-eservo_p buffer_p shift xdut.xrrl.int_p 0 1
-eservo_n buffer_n shift xdut.xrrl.int_n 0 1
-vshift shift 0 dc 0 ac 0
+* Running, the servo holds the summing nodes' common mode at ref_in, the pseudo-resistors'
+* rest, where the running loop keeps them (1.4 mV away in the running transient at tt
+* sample 1). Held at the integrator's output common mode instead, 0.1 V higher, the
+* integrator's offset read 154 against 52 uV there, by the pair's common-mode rejection,
+* and the pseudo-resistors' current had a tenth of the slope that it has at rest. With the
+* loop held the hold switches tie the summing nodes to the integrator's outputs, so there
+* the servo follows the outputs' common mode and draws nothing.
+eservo_p buffer_p shift xdut.xrrl.int_p xdut.xrrl.int_n 0.5
+eservo_n buffer_n shift xdut.xrrl.int_n xdut.xrrl.int_p 0.5
+bref reference 0 v={running}*v(xdut.xrrl.ref_in)+(1-{running})*(v(xdut.xrrl.int_p)+v(xdut.xrrl.int_n))/2
+vshift shift reference dc 0 ac 0
 vservo_p servo_p buffer_p dc 0 ac 0
 vservo_n servo_n buffer_n dc 0 ac 0 180
 rservo_p servo_p xdut.xrrl.sum_n 1k
