@@ -45,8 +45,8 @@ iprobe outn outp dc 0 ac 0
 * Running, the servo holds the summing nodes' common mode at ref_in, the pseudo-resistors'
 * rest, where the running loop keeps them (1.4 mV away in the running transient at tt
 * sample 1). Held at the integrator's output common mode instead, 0.1 V higher, the
-* integrator's offset read 154 against 52 uV there, by the pair's common-mode rejection,
-* and the pseudo-resistors' current had a tenth of the slope that it has at rest. With the
+* integrator's offset, which moves with its inputs' common mode, read 154 against 52 uV
+* there, and the pseudo-resistors' current had a tenth of the slope that it has at rest. With the
 * loop held the hold switches tie the summing nodes to the integrator's outputs, so there
 * the servo follows the outputs' common mode and draws nothing.
 eservo_p buffer_p shift xdut.xrrl.int_p xdut.xrrl.int_n 0.5

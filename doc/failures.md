@@ -104,4 +104,6 @@ Each entry is a failure of the circuit or its layout met while designing, with i
 
 ## Model
 
-**Model's ripple too low with the loop running.** The model took the running ripple from Vos_int alone and read it low at 9 of 10 recorded tt seeds, 28.6% low at seed 8. The summing nodes' DC current at their level in the window, which the loop must cancel beside Vos_int, was left out. It now enters as Vos_int + I/(4·f·Cs), with I read along both held phases' servo slopes, and on the netlist of fd040cd the running comparison met 7 of its 9 points. It has not been refitted to the integrator's new output reference, on which it reads far high and its bench stops at three points (pending list).
+**Model's ripple too low with the loop running.** The model took the running ripple from Vos_int alone and read it low at 9 of 10 recorded tt seeds, 28.6% low at seed 8. The summing nodes' DC current at their level in the window, which the loop must cancel beside Vos_int, was left out. It now enters as Vos_int + I/(4·f·Cs), with I read along both held phases' servo slopes, and on the netlist of fd040cd the running comparison met 7 of its 9 points.
+
+**Integrator read at the wrong common mode.** Once the integrator's output reference followed its cascode gates, the held deck's servo, which tied the summing nodes to the integrator's outputs, held them 0.1 V above the pseudo-resistors' rest, where the running loop keeps them. There Vos_int, which moves with the integrator's input common mode, read about three times too large (154 against 52 uV at tt sample 1), and the pseudo-resistors' current had a tenth of the slope that it has at rest, so the current taken along that slope 0.1 V away was wrong too. The model read the running ripple 52 to 2168% high, and at tt sample 1 and fast_hot samples 1 and 2 the bench refused the 100 to 135 mV step, which also took the held-ripple row with it. While the loop runs the servo now holds the summing nodes' common mode at ref_in (1.4 mV from the running level at tt sample 1), and with the loop held it follows the outputs as before. The held row is met at all nine points again (0.86 to 9.4%); the running row at three (pending list).
