@@ -37,6 +37,7 @@ ENTRIES = (
     ("Model against transistors, held ripple", ("model_ripple",), "rrl_en low, 3 seeds", "%", MODEL),
     ("Model against transistors, running ripple", ("model_ripple_running",), "ripple loop on, 3 seeds", "%", MODEL),
     ("Closed-loop gain by the model", ("model_gain",), "3 seeds", "dB", MODEL),
+    ("Model's ripple decay over transistor settling", ("model_settling",), "ripple loop on, 3 seeds", "", MODEL),
     ("Logic bench failures", ("logic_bench",), "random, short, overrun and glitched frames", "", "RTL, Icarus"),
     ("Unknown outputs after reset", ("logic_reset",), "X and Z on every input", "", "RTL, Icarus"),
     ("Worst setup or hold slack", ("logic_slack",), "10 MHz SCLK, slow and fast Liberty, 5% derate", "ns", "routed netlist"),

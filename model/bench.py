@@ -263,6 +263,13 @@ def running_window(chop_text):
     return {"t_window": schedule["t_final"], "t_stop": schedule["t_step"]}
 
 
+def settle_ratio(model_ms, transistor_ms):
+    """The model's ripple decay over the running transient's settling at the same seed."""
+    if not transistor_ms > 0:
+        raise MeasureError(f"transistor settling of {transistor_ms} ms is not positive")
+    return model_ms / transistor_ms
+
+
 def running_deck(chop_text):
     """The chop deck up to its bridge step, with the summing nodes saved."""
     schedule = chop_schedule(chop_text)
@@ -470,6 +477,7 @@ def main():
     for name, value in running.items():
         print_figure(f"transistor_running_{name}", value)
     print_figure("ripple_running_error_pct", ripple_error_pct(figures["ripple_uv"], running["ripple_uv"]))
+    print_figure("settle_ratio", settle_ratio(figures["ripple_decay_ms"], running["settle_ms"]))
 
 
 if __name__ == "__main__":

@@ -71,6 +71,11 @@ def rrl_settling(tau):
     return 7.7 * tau + 0.15e-3
 
 
+def ripple_decay(tau, held_ripple, tolerance):
+    """Time for the held ripple, released into the running loop, to fall to the settling tolerance: tau*ln(held/tolerance)."""
+    return tau * math.log(held_ripple / tolerance) if held_ripple > tolerance else 0.0
+
+
 def integrator_ripple(vos_int, gain, k):
     """Input ripple left by the integrator's offset.
 

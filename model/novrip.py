@@ -4,6 +4,7 @@ import json
 import math
 import re
 
+from measure.chop import SETTLE_TOLERANCE
 from measure.noise import DEVICE_TOTAL, FOLDING, RESISTOR_TOTAL
 from measure.waveform import MeasureError, finite_number
 from model import equations as eq
@@ -223,6 +224,7 @@ def figures(parameters, summing_current=None):
         "rrl_loop_gain_db": 20 * math.log10(loop),
         "tau_us": tau * 1e6,
         "settle_ms": eq.rrl_settling(tau) * 1e3,
+        "ripple_decay_ms": eq.ripple_decay(tau, abs(eq.held_ripple(integrated, p["beta"], gm2, cm, gain)), SETTLE_TOLERANCE) * 1e3,
         "rrl_ratio": cs / c_int * gm5 / (p["beta"] * gm2),
     }
     if summing_current is not None:

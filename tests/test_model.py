@@ -205,3 +205,10 @@ def test_values_record_refuses_a_missing_name_or_number(tmp_path):
         novrip.read_values(str(path), ["summing_current"])
     with pytest.raises(MeasureError):
         novrip.write_values(str(path), {"summing_current": float("nan")})
+
+
+def test_ripple_decay_by_hand():
+    # 16 us and 200 uV held, to 2 uV: 16 us * ln(100) = 73.68 us; twice tau takes twice as long
+    assert eq.ripple_decay(16e-6, 200e-6, 2e-6) == pytest.approx(73.68e-6, rel=1e-4)
+    assert eq.ripple_decay(32e-6, 200e-6, 2e-6) == pytest.approx(147.36e-6, rel=1e-4)
+    assert eq.ripple_decay(16e-6, 1e-6, 2e-6) == 0.0

@@ -330,3 +330,10 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(MeasureError):
         bench.run_ngspice(str(tmp_path), "held", "title\n.end\n")
+
+
+def test_settle_ratio_is_the_model_over_the_transistors():
+    assert bench.settle_ratio(0.3, 0.6) == pytest.approx(0.5)
+    assert bench.settle_ratio(0.6, 0.3) == pytest.approx(2.0)
+    with pytest.raises(MeasureError):
+        bench.settle_ratio(0.3, 0.0)

@@ -97,8 +97,7 @@ def test_residual_offset_current_is_below_the_match():
 def test_settling_is_no_faster_than_tau_allows():
     # The held ripple must decay to within 2 uV before the chop bench can call it settled.
     for name, parameters, record in recorded():
-        figures = novrip.figures(parameters)
-        decay = figures["tau_us"] * 1e-3 * math.log(figures["held_ripple_uv"] / SETTLE_TOLERANCE_UV)
+        decay = novrip.figures(parameters)["ripple_decay_ms"]
         assert record["transistor_settle_ms"] >= decay, name
 
 
@@ -106,9 +105,16 @@ def test_settling_is_no_faster_than_tau_allows():
 @pytest.mark.xfail(strict=True, reason="the ripple loop settles with a 90 to 300 us tail that tau does not predict")
 def test_settling_matches_the_model_within_a_third():
     for name, parameters, record in recorded():
-        figures = novrip.figures(parameters)
-        decay = figures["tau_us"] * 1e-3 * math.log(figures["held_ripple_uv"] / SETTLE_TOLERANCE_UV)
+        decay = novrip.figures(parameters)["ripple_decay_ms"]
         assert record["transistor_settle_ms"] == pytest.approx(decay, rel=1 / 3), name
+
+
+def test_ripple_decay_is_tau_times_the_log_of_the_held_ripple():
+    # 16 us and 200 uV held: 16 us * ln(100) = 73.68 us
+    for name, parameters, record in recorded():
+        figures = novrip.figures(parameters)
+        expected = figures["tau_us"] * 1e-3 * math.log(figures["held_ripple_uv"] / SETTLE_TOLERANCE_UV)
+        assert figures["ripple_decay_ms"] == pytest.approx(expected, rel=1e-9), name
 
 
 def spread_folder(tmp_path, corner):

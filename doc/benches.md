@@ -51,3 +51,17 @@ Each entry is a bench or measurement that gave a wrong figure or none while the 
 **Copies that drift.** The loops bench repeats the ripple loop's devices around its integrator fixture, and the copy went stale twice while the ripple loop changed. A test now compares the copy's sizes with the ripple loop's netlist.
 
 **Block benches out of date.** The decks under benches/blocks ran from no target, modelled an old feedback network and put a diode in place of the ripple loop, while figures were still quoted from them. They were removed. The stability and loops benches include the one instance list (novrip_core), so no bench repeats novrip's wiring.
+
+## Deck windows and time steps
+
+These changes shorten the whole-circuit decks for CI's time; each was checked against the figures of the clean-clone CI run of dc7c74b at the same corner and seed.
+
+**Time steps between the chopping edges.** Every whole-circuit transient ran with time steps of at most 100 ns. Most of its time points sit at the chopping edges (about 170 of 225 a period at tt, with steps down to 3 ps), so the cap mattered only between them. With 500 ns the chop run at tt nominal took 21,911 accepted time points against 37,160, and at tt samples 1 and 2 the ripple moved by 0.2 and 0.15%, the offset by 0.2%, and the gain, settling and output common mode not at all. 2 us moved the ripple by 0.8% and gained a further 11%; Gear integration took 27% more points. The chop, PSRR, start-up, function and supply decks now use 500 ns.
+
+**Gain window.** The chop and PSRR decks stepped the bridge over 0.1 ms and read the gain over 0.4 ms after a further 0.1 ms. The step now takes 50 us and the gain is read over five periods from 50 us after it, so each deck ends 0.4 ms sooner. At tt samples 1 and 2 the gain read 40.0143 and 40.0115 dB as before. The offset and ripple window (1.2 to 1.4 ms) stays: over 1.2 to 1.3 ms alone the ripple at tt sample 1 read 11% lower, because the ripple loop is still settling. The PSRR deck's supply step now comes as its window before the step ends, with the same 0.15 ms before the window after it; at tt it read 143.16 dB against 143.15.
+
+**Start-up deck length.** The start-up deck ran 1.4 ms for both ramps. It now runs the ramp and 0.4 ms after it, so the 1 us ramp's run is 0.4 ms long; at tt both ramps read the same start-up (47.1 and 60.0 us) and bias_ok figures as before.
+
+**Function window.** The signal now starts at 0.3 ms and the error is taken over the whole period from 0.6 ms, against 0.5 and 1.0 ms, so the deck ends at 1.6 ms. At tt it read 0.3307% against 0.3306%, the same delay and common mode, and at ss_hot_low sample 1 0.7143% against 0.7140%.
+
+**Gain at ss_hot_low from the function bench.** The chop bench ran six seeds at ss_hot_low only for gain_ss_hot_low and the output common mode there. The function bench runs the same six seeds for function_ss_hot_low, so both are now read off it: the gain fitted by least squares, with an offset, to the bridge signal delayed by the error's own best-fit delay, and the common mode over its window with the DAC cancelling 10 mV (function_common_mode_ss_hot_low). At ss_hot_low sample 1 the fitted gain read 39.969 dB against the chop bench's 39.977, and the common mode 0.096 against 0.095 mV.

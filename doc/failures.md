@@ -48,7 +48,7 @@ Each entry is a failure of the circuit or its layout met while designing, with i
 
 **Integrator at its PMOS edge at fs, hot, 1.6 V.** The integrator's output reference sat a fixed poly shift above its input reference, and both that reference and the NMOS cascode gate (long diodes) rise when hot. At fs, 125 C, 1.6 V the outputs reached 0.968 V, at the PMOS cascodes' edge of a window only 0.15 V wide, and the gain read 67.2 dB against our own 72 dB row. The output reference is now the midpoint of two followers, one of the NMOS cascode gate and one of the PMOS cascode gate, which mark the edges of the window where both cascodes stay saturated, and the NMOS cascode diodes are shorter (L = 10 um), which widens that window to 0.26 V. The gain reads 74.7 to 77.6 dB there over six seeds. The shorter diodes cost the integrator's common-mode loop about 3 degrees and the higher output common mode 1.5 more (50.8 degrees at tt, 49.1 at ss, −40 C, 2.0 V).
 
-**Ripple loop's slow tail.** The hold releases the integrator's summing nodes at the integrator output's common mode (0.59 V at 40 us at tt), and they then creep to the pseudo-resistors' rest level (0.79 to 0.91 V) with a time constant of 190 to 400 us, 2(Cs + Cint) over the summing nodes' common-mode conductance. The pseudo-resistors' mismatch turns that creep into a differential current that the loop must null, so the ripple follows it: at tt sample 2 its envelope falls from 41.9 to 12.3 to 2.5 uV between 0.1 and 0.4 ms. This is the 90 to 300 us tail of the settling records. The settling row is met with it (0.6 ms at worst at tt in the recorded runs), so the circuit is left as it is. A hold that releases the summing nodes at their rest level would remove it; that was not tried.
+**Ripple loop's slow tail.** The hold releases the integrator's summing nodes at the integrator output's common mode (0.59 V at 40 us at tt), and they then creep to the pseudo-resistors' rest level (0.79 to 0.91 V) with a time constant of 190 to 400 us, 2(Cs + Cint) over the summing nodes' common-mode conductance. The pseudo-resistors' mismatch turns that creep into a differential current that the loop must null, so the ripple follows it: at tt sample 2 its envelope falls from 41.9 to 12.3 to 2.5 uV between 0.1 and 0.4 ms. This is the 90 to 300 us tail of the settling records. The settling row is met with it (0.6 ms at worst at tt in the recorded runs), so the circuit is left as it is. A hold that ties the summing nodes to ref_in, their rest, in place of the integrator's outputs was tried on a scratch copy of commit 22389de (`signoff sim` of the chop bench at tt, slow_cold and fast_hot, samples 1 and 2): every settling figure came out as before to the digit (0.6, 0.72 and 0.54 ms at sample 1), and offset and ripple within 0.5% of the clean-clone CI run of dc7c74b. So the release level does not set the tail, and its cause is still open; the circuit is left as it is.
 
 ## Ripple budget
 

@@ -289,23 +289,23 @@ A clean-clone run of `.ci/run` on commit d0d6a5b, started the same way, had not 
 
 The model bench (`python3 -m model.bench`, bench model of `signoff/novrip.toml`) simulates the whole circuit with the choppers held in each phase and rrl_en low, and reads the model's parameters from it at the run's own corner and seed. The offset current of each phase is gm2 times the held feedback voltage, gm1 and gm2 come from the open-loop gain and the loop gain at 1 kHz over the Miller capacitance, and the capacitors are simulated alone with the sizes that the run's netlist gives them. The integrator's offset, its gain and Gm5 come from the same whole-circuit deck with the hold released and a 1 kOhm servo around the integrator. The bench then runs the chop deck cut to 0.3 ms with rrl_en low, where the ripple is hundreds of microvolts, and measures it as the chop bench does. Both decks draw the same mismatch as the chop bench at the same seed: over ten seeds at tt the model's gain matched the chop sweep's to within 0.006 dB.
 
-`signoff sim signoff/novrip.toml model --corner C --samples 3 -j 2` on the working tree of 2026-12-22 (schematic, with the extracted transconductor), all figures from the model except the transistors' ripple and gain:
+`signoff sim signoff/novrip.toml model --corner tt,slow_cold,fast_hot --samples 3 -j 8` on the tree of commit 971171b (schematic, with the extracted transconductor); the parameters and the model's figures come from the model, the gains and ripples marked transistor from the bench's own transients (held: the chop deck cut to 0.3 ms with rrl_en low; running: the chop deck up to its bridge step, over its offset window, referred by the held run's gain). The records are kept in `tests/cases/model/`.
 
-| Corner, sample | gm1 (uS) | gm2 (uS) | Cm (pF) | Ios (nA) | Vos_int (uV) | x | k | Model gain (dB) | Transistor gain (dB) | Model held ripple (uV) | Transistor held ripple (uV) | Error (%) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt 1 | 177.4 | 176.6 | 9.842 | 66.8 | 117 | 0.898 | 0.797 | 40.01 | 40.005 | 238.3 | 241.2 | 1.21 |
-| tt 2 | 189.7 | 189.8 | 9.842 | 12.7 | −139 | 0.964 | 0.774 | 39.99 | 39.981 | 44.48 | 44.96 | 1.07 |
-| tt 3 | 208.6 | 210.8 | 9.842 | −165 | −35 | 1.072 | 0.737 | 39.89 | 39.883 | 568.8 | 574.8 | 1.04 |
-| slow_cold 1 | 135.7 | 135.0 | 11.00 | 62.5 | 132 | 0.614 | 0.891 | 40.02 | 39.975 | 214.1 | 210.5 | 1.74 |
-| slow_cold 2 | 150.1 | 150.2 | 11.00 | 7.7 | −136 | 0.682 | 0.869 | 39.98 | 39.954 | 26.01 | 24.41 | 6.54 |
-| slow_cold 3 | 171.1 | 173.4 | 11.00 | −127 | −45 | 0.789 | 0.834 | 39.86 | 39.840 | 424.2 | 395.7 | 7.21 |
-| fast_hot 1 | 217.3 | 216.6 | 8.736 | 70.2 | 104 | 1.241 | 0.681 | 40.01 | 40.003 | 255.3 | 258.0 | 1.03 |
-| fast_hot 2 | 227.2 | 227.2 | 8.735 | 17.5 | −142 | 1.300 | 0.663 | 39.99 | 39.987 | 62.57 | 63.17 | 0.95 |
-| fast_hot 3 | 242.7 | 244.5 | 8.735 | −198 | −28 | 1.401 | 0.632 | 39.91 | 39.911 | 691.6 | 698.3 | 0.95 |
+| Corner, sample | gm1 (uS) | gm2 (uS) | Cm (pF) | Ios (nA) | Vos_int (uV) | Summing term (uV) | x | k | Model gain (dB) | Transistor gain (dB) | Model held ripple (uV) | Transistor held ripple (uV) | Held error (%) | Model running ripple (uV) | Transistor running ripple (uV) | Running error (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt 1 | 190.0 | 189.3 | 9.843 | 64.2 | 52.4 | −17.6 | 0.900 | 0.796 | 40.02 | 40.007 | 214.2 | 216.9 | 1.24 | 0.359 | 0.357 | 0.6 |
+| tt 2 | 202.8 | 202.2 | 9.844 | −447.6 | 33.9 | 0.9 | 0.965 | 0.774 | 40.01 | 40.006 | 1472.7 | 1487.5 | 0.99 | 0.403 | 0.417 | 3.4 |
+| tt 3 | 223.1 | 223.0 | 9.844 | 250.4 | −44.0 | −13.9 | 1.065 | 0.740 | 40.00 | 39.994 | 802.8 | 810.8 | 0.98 | 0.653 | 0.182 | 258.0 |
+| slow_cold 1 | 146.4 | 145.7 | 11.008 | 31.8 | 94.2 | −65.3 | 0.615 | 0.891 | 40.02 | 39.975 | 101.1 | 97.8 | 3.45 | 0.266 | 0.252 | 5.8 |
+| slow_cold 2 | 161.2 | 160.5 | 11.010 | −358.5 | 37.5 | −8.8 | 0.682 | 0.869 | 40.01 | 39.989 | 1130.8 | 1034.0 | 9.36 | 0.313 | 0.416 | 24.8 |
+| slow_cold 3 | 183.7 | 183.7 | 11.010 | 234.7 | −66.7 | −19.9 | 0.782 | 0.836 | 40.00 | 39.979 | 725.7 | 671.4 | 8.09 | 0.863 | 0.584 | 47.8 |
+| fast_hot 1 | 232.0 | 231.4 | 8.737 | 95.3 | 24.8 | −11.1 | 1.244 | 0.680 | 40.01 | 40.006 | 325.2 | 328.4 | 0.98 | 0.170 | 0.044 | 282.2 |
+| fast_hot 2 | 242.4 | 241.8 | 8.738 | −534.6 | 28.5 | 5.6 | 1.303 | 0.662 | 40.00 | 40.003 | 1795.5 | 1811.1 | 0.86 | 0.453 | 0.352 | 28.9 |
+| fast_hot 3 | 259.1 | 259.0 | 8.738 | 267.1 | −29.0 | −12.3 | 1.395 | 0.634 | 40.00 | 39.997 | 873.0 | 880.6 | 0.86 | 0.546 | 0.223 | 144.2 |
 
-The model_ripple row (at most 20%) is met at every corner and sample, with at most 7.2% at slow_cold and 1.2% elsewhere. The model reads high at slow_cold in two of three samples. The ripple window's last two periods differ from its first two by at most 1.7% (slow_cold sample 2), so the 0.3 ms deck has settled there. Ios is half the difference of the two phases' offset currents. The model's noise estimate, 1.2 times the root sum of gm1's and gm2's pair noise and the plan's budget terms for the devices that the bench does not simulate, read 27.2 to 27.9 nV/rtHz at fast_hot (125 C), against 34.3 nV/rtHz from the noise bench at the same corner in the clean-clone CI run of c19490d, so it reads about 20% low. One model run took 38 s of CPU at tt, 48 s at slow_cold and 36 s at fast_hot on this machine (`/usr/bin/time`, three runs on two jobs). Ten seeds at each corner (`--samples 10`, the runs that the model spread below uses) gave errors of 0.99 to 1.26% at tt, 1.7 to 8.6% at slow_cold and 0.94 to 1.05% at fast_hot, and a model gain of 39.86 to 40.07 dB against the model_gain row's 39.7 to 40.3.
+The model_ripple row (at most 20%) is met at every point, at most 9.36% at slow_cold sample 2, where the model reads high in two of three samples as on the first circuit. The model_ripple_running row (at most 20%) is met at three points and missed at six (pending list). Vos_int is the integrator's offset with its inputs' common mode held at ref_in, and the summing term is I/(4·f·Cs) of the summing nodes' DC current at the running transient's level; the model's integrator term is 8/π² of their sum over gain·k. Every seed whose Vos_int is negative reads high (48 to 258%), and the seeds that meet the row all have a positive Vos_int, so some term of the integrator or of CH4 that the held deck cannot see, such as CH4's charge injection, is still left out. One model run at tt took about 6 min of wall time beside six other simulations on the eight cores: held deck 46 to 49 s, held chop 62 s, running transient 225 to 242 s.
 
-The ripple loop's part is checked by `tests/test_model_records.py` against the chop sweep at tt (commit 6e567d8, same netlist but for a comment), with the model bench's parameters of seeds 1 to 10 kept in `tests/cases/model/`. With the loop running, the model's ripple (0.81·Vos_int/(gain·k) plus the held ripple over L) lies within 0.42 uV of the chop bench's at every seed, 0.40 to 3.67 uV against 0.46 to 3.84 uV. The model leaves out CH4's charge injection, which the plan budgets at 0.8 uV. L is 94 to 96 dB at tt, so the offset current's share is below 0.01 uV. The model's time constant τ is 16.3 to 16.8 us at tt, where the plan asks for at most 40 us. The chop records do not settle with it. At the largest held ripple (seed 8) the envelope of the input-referred ripple falls from 1164 to 99 uV between 20 and 80 us after power-up, an e-folding time of 24 us. It then follows a slower tail, whose e-folding time grows from 90 us to over 300 us and which the model does not carry. That tail sets the chop bench's settling (0.14 to 0.64 ms). The test therefore only checks that no seed settles sooner than τ·ln(held ripple/2 uV) allows. See Design failures, "Ripple loop slower than its time constant".
+`tests/test_model_records.py` judges the model on these nine records without a simulation: the held row at every record, the summing term where Vos_int alone misses (slow_cold sample 1: 242% high without it, 5.8% with it), and a factor of two in Vos_int, gm2, β or Cm at the three records that meet the running row. Each of these is caught but twice Cm, which halves x from about 0.9 and moves k, and the ripple with it, by only 17 to 19%; that case, the running row at every record, and the check that L leaves under 5% of the held ripple (8 to 15% at sample 2 of each corner, where Ios is largest) stand as listed misses. L is 88 to 94 dB over the nine records. The model's time constant τ is 16.2 to 16.6 us at tt, where the plan asks for at most 40 us, and the chop records do not settle with it. On the first circuit's records (commit 6e567d8), at the largest held ripple (tt seed 8) the envelope of the input-referred ripple fell from 1164 to 99 uV between 20 and 80 us after power-up, an e-folding time of 24 us, and then followed a slower tail, whose e-folding time grew from 90 us to over 300 us and which the model does not carry. That tail sets the chop bench's settling. The tests therefore only check that no record settles sooner than τ·ln(held ripple/2 uV) allows, with the match within a third as a listed miss. See Design failures, "Ripple loop slower than its time constant".
 
 ## Model offset and ripple over 1000 seeds
 
