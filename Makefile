@@ -16,7 +16,7 @@ VENV ?= build/venv
 PYTHON := $(CURDIR)/$(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup pytest signoff test main sim clean recorded crossings plots psrr_floor psrr_seeds drift sweep
+.PHONY: setup pytest signoff test main sim clean recorded crossings plots psrr_floor psrr_seeds drift sweep gm5_cut
 
 setup: $(VENV)/ready
 
@@ -82,6 +82,15 @@ recorded: $(SIM_INPUTS)
 crossings: $(SIM_INPUTS)
 	-signoff sim -j 4 runs/recorded.toml stab loops noise supply --corner ss_hot_low,ff_cold_high,slow_cold_2v0,fast_hot_1v6,sf_cold_low --samples 0 --out build/runs/crossings
 	signoff sim runs/recorded.toml fn --corner fs_cold_high --samples 0 --out build/runs/fs_cold_high
+
+# the model bench on a copy with gm5 cut, so that the ripple loop's gain L shows in the running ripple
+GM5_COPY := build/runs/gm5_cut
+gm5_cut: $(SIM_INPUTS)
+	rm -rf $(GM5_COPY) && mkdir -p $(GM5_COPY)
+	git ls-files | tar -cf - -T - | tar -xf - -C $(GM5_COPY)
+	cd $(GM5_COPY) && patch -p1 < tests/cases/runs/gm5_cut.patch
+	cd $(GM5_COPY) && make layout
+	cd $(GM5_COPY) && signoff sim -j 2 signoff/novrip.toml model --corner tt --samples 2
 
 # the PSRR bench over six mismatch seeds at tt
 psrr_seeds: $(SIM_INPUTS)

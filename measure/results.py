@@ -71,8 +71,8 @@ def drawn_cells(path):
     return {cell["name"] for cell in config.get("cell", []) if "layout" in cell}
 
 
-def extracted_cells(folder):
-    """Cells that one run simulated as extracted, as the run's own netlist heads them."""
+def run_cells(folder):
+    """{cell: extracted} for every cell of one run's own netlist, as its headings name them."""
     path = os.path.join(folder, "cells.spice")
     try:
         with open(path) as handle:
@@ -81,7 +81,12 @@ def extracted_cells(folder):
         raise MeasureError(f"cannot read the run's netlist {path}: {error}") from error
     if not re.search(r"(?m)^\.subckt ", text):
         raise MeasureError(f"{path}: no subcircuit")
-    return set(re.findall(r"(?m)^\* (\S+), extracted by \S+", text))
+    return {name: bool(extracted) for name, extracted in re.findall(r"(?m)^\* (\w+)(, extracted by \S+)?$", text)}
+
+
+def extracted_cells(folder):
+    """Cells that one run simulated as extracted, as the run's own netlist heads them."""
+    return {name for name, extracted in run_cells(folder).items() if extracted}
 
 
 def run_folder(spec_dir, bench, where):
@@ -102,15 +107,24 @@ def row_source(spec, values, spec_dir, drawn):
     if netlist != "schematic":
         return netlist
     bench = spec["figure"].split(".")[0]
+    # A bench of blocks that leaves the drawn cells out simulates schematics alone; one that
+    # includes a drawn cell must simulate it extracted, and nothing else extracted.
+    used = set()
     for _, _, _, where in values:
         folder = run_folder(spec_dir, bench, where)
-        extracted = extracted_cells(folder)
-        if extracted != drawn:
+        cells = run_cells(folder)
+        extracted = {name for name, is_extracted in cells.items() if is_extracted}
+        expected = drawn & set(cells)
+        if extracted != expected:
             raise MeasureError(
                 f"row {spec['name']}: {folder} simulates {sorted(extracted) or 'no cell'} extracted, "
-                f"the configuration draws {sorted(drawn) or 'none'}"
+                f"the configuration draws {sorted(expected) or 'none'} of its cells"
             )
-    text = "schematic" + (f", extracted {' and '.join(sorted(drawn))}" if drawn else "")
+        used.add(frozenset(expected))
+    if len(used) != 1:
+        raise MeasureError(f"row {spec['name']}: runs with different extracted cells {sorted(sorted(u) for u in used)}")
+    cells = sorted(used.pop())
+    text = "schematic" + (f", extracted {' and '.join(cells)}" if cells else "")
     return f"model on the {text}" if bench.startswith("model") else text
 
 

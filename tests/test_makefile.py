@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-SIMULATING = ["main", "sim", "recorded", "crossings", "psrr_floor", "psrr_seeds", "drift", "sweep", "model_spread", "signoff"]
+SIMULATING = ["main", "sim", "recorded", "crossings", "psrr_floor", "psrr_seeds", "drift", "sweep", "model_spread", "gm5_cut", "signoff"]
 
 
 @pytest.fixture(scope="module")

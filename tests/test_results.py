@@ -182,6 +182,22 @@ def test_a_missing_or_empty_run_netlist_is_refused(tmp_path):
         row_source(CHOP_OFFSET, values, tmp_path, {"transconductor"})
 
 
+BLOCKS = "* The cells of bench integrator\n* bias\n.subckt bias a\n.ends\n* ripple_loop\n.subckt ripple_loop a\n.ends\n"
+
+
+def test_a_bench_without_the_drawn_cell_is_schematic_alone(tmp_path):
+    integrator = {"name": "integrator_gain", "figure": "integrator.gain_db", "min": 72}
+    write_run(tmp_path, "integrator", "tt_sample_1", BLOCKS)
+    values = [("tt", 80.0, "schematic", "tt sample 1")]
+    assert row_source(integrator, values, tmp_path, {"transconductor"}) == "schematic"
+    # the same row with one run that draws the transconductor is refused, in either order
+    write_run(tmp_path, "integrator", "tt_sample_2", EXTRACTED)
+    both = values + [("tt", 81.0, "schematic", "tt sample 2")]
+    for order in (both, both[::-1]):
+        with pytest.raises(MeasureError):
+            row_source(integrator, order, tmp_path, {"transconductor"})
+
+
 def test_configured_runs_and_mixed_netlists(tmp_path):
     logic = {"name": "logic_bench", "figure": "rtl.failures", "max": 0}
     assert row_source(logic, [("tt", 0.0, "configured", "tt")], tmp_path, set()) == "configured"
