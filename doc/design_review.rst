@@ -283,17 +283,17 @@ With every row met in the clean-clone CI run of fd040cd, a further review read t
      - The model was compared with the transistors only with the ripple loop held, on the ground that the running ripple sits at the numerical floor (DR5). The records say otherwise: 0.4 to 4.2 uV over 30 seeds at tt, against 0.006 uV moved by a ten times tighter reltol. The model read that ripple low at 9 of 10 recorded seeds.
      - serious
      - The model bench runs the chop deck to its step with the loop running, which gives the chop bench's ripple at the same seed to 0.1%, and the model adds the summing nodes' DC current to Vos_int.
-     - model_ripple_running row, not met: on the netlist of fd040cd 7 of 9 points met (58.4% at fast_hot sample 2, 22.4% at slow_cold sample 3), but on the present netlist, with the integrator's new output reference, the model reads 52% to 2168% high and its bench stops at 3 of 9 points (CI run of dc7c74b); both rows stand in the pending list. A factor of two in Vos_int, gm2, Cm or β is caught on the records in ``tests/cases/model``
+     - model_ripple_running row, not met: on the netlist of fd040cd 7 of 9 points met (58.4% at fast_hot sample 2, 22.4% at slow_cold sample 3). On the present netlist, with the held servo at ref_in (DR57), 3 of 9 are met and the worst is 282% (pending list). On the records in ``tests/cases/model`` a factor of two in Vos_int, gm2 or β, and half Cm, is caught; twice Cm moves the ripple by 17 to 19% and is a listed miss
    * - DR46
      - The model's τ of 16 to 17 us did not predict the chop records' tail of 90 to 300 us.
      - minor
-     - Cause found: the summing nodes' common mode creeps from its release level to the pseudo-resistors' rest level with a time constant of 190 to 400 us, and their mismatch moves the ripple with it. The settling row is met with the tail. The model does not carry it yet.
-     - settling row; expected failure in ``tests/test_model_records.py`` and pending line model_settling
+     - The summing nodes' common mode creeps to the pseudo-resistors' rest with a time constant of 190 to 400 us, but a hold that starts them at that rest left every settling figure unchanged (scratch run on commit 22389de), so the creep from the release level is not the tail's cause, which is still open. The settling row is met with the tail. τ is now held both ways against the running transient's settling at the same seed by a row of our own, which the model misses (0.10 to 0.53 of the transistors' settling on the model records).
+     - settling row; model_settling row, not met, in the pending list; expected failure in ``tests/test_model_records.py``
    * - DR47
      - gm1, gm2 and gm5 were each read as a transfer times ω·Cm, so Cm cancelled from every model figure but two.
      - minor
      - The transconductances are read as currents into the first stage's output held at AC ground, and Cm from the outputs' differential current into it at 100 kHz.
-     - ``tests/test_model.py`` and ``tests/test_model_records.py``: Cm halved or doubled moves the running comparison past 20%
+     - ``tests/test_model.py`` and ``tests/test_model_records.py``: Cm halved moves the running comparison past 20% at the records that meet the row, Cm doubled by at most 18.6% (listed miss); either moves the held comparison
    * - DR48
      - The datasheet wrote its From column from constants and dropped the run's netlist field, and two model tests read back only what the code wrote.
      - minor
@@ -334,3 +334,38 @@ With every row met in the clean-clone CI run of fd040cd, a further review read t
      - minor
      - ``make recorded`` rerun on the present netlist with the summing-node case at fast_hot, and every figure cited by its commit.
      - Recorded runs
+
+CI time and the model on the present netlist
+--------------------------------------------
+
+The landing run after DR41 to DR55 took 104 minutes, and the model's rows did not hold on the integrator's new output reference. DR56 to DR59 are the findings of the work that followed; the last column's CI run is the clean-clone run of commit 913cb34 under CI time in the Recorded runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 9 28 23
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Shown by
+   * - DR56
+     - CI took 104 minutes in the landing run (94 in a clean-clone run of dc7c74b, 675 CPU-min), against the 40 that it aims at.
+     - serious
+     - Decks shortened where the rows allow: time steps up to 500 ns between the chopping edges, the gain over five periods after a 50 us step, the 1 us ramp's start-up deck 0.4 ms long, the function window from 0.6 ms; the six chop runs at ss_hot_low folded into the function bench's own six; the long benches listed first. Each change was checked against the earlier run's figures at the same seed (Bench and measurement repairs).
+     - CI run: 65 min 20 s and 436 CPU-min, every circuit row as before. The aim is not met: the specification's rows alone take about 296 CPU-min, and the rows of our own (about 131) were kept.
+   * - DR57
+     - The held deck's servo held the integrator's summing nodes at its output common mode, 0.1 V above where the running loop keeps them. Vos_int read about three times too large there and the summing current's slope a tenth of its slope at rest; the model bench stopped at three points, which failed the held ripple row too.
+     - serious
+     - While the loop runs the servo holds the summing nodes' common mode at ref_in, the pseudo-resistors' rest; with the loop held it follows the outputs as before.
+     - model_ripple met at all nine points (0.86 to 9.4%); model_ripple_running met at three of nine and listed with its attempts (worst 282%, high at every seed with a negative Vos_int)
+   * - DR58
+     - τ was compared with the transistors' settling only by an expected failure over stale records.
+     - minor
+     - The model bench prints its ripple decay, τ·ln(held ripple/2 uV), over the settling of its own running transient at the same seed, and a row of our own holds the ratio within 0.667 to 1.5, both ways. A hold that starts the summing nodes at their rest left every settling figure unchanged, so the tail's cause is still open.
+     - model_settling row, not met (0.10 to 0.53), in the pending list
+   * - DR59
+     - L could not show in the ripple at 88 to 94 dB.
+     - minor
+     - ``make gm5_cut`` runs the model bench on a copy whose Gm5 degeneration is 40 times longer.
+     - Recorded runs, "Ripple-loop gain through the model": with gm5 cut 23 times (L 64 dB) the transistors' running ripple at tt sample 2 rose by 0.34 uV and the model's by 0.94 uV (68% high); at sample 1 the run had not settled by its window

@@ -52,6 +52,8 @@ Each entry is a bench or measurement that gave a wrong figure or none while the 
 
 **Block benches out of date.** The decks under benches/blocks ran from no target, modelled an old feedback network and put a diode in place of the ripple loop, while figures were still quoted from them. They were removed. The stability and loops benches include the one instance list (novrip_core), so no bench repeats novrip's wiring.
 
+**Summing level swept by a DC sweep.** To read the summing nodes' current and Vos_int at the running level, the held deck first swept vshift by 10 mV steps from the servo's level. Every point fell back to gmin stepping (itl2 of 500 and 2 mV steps did not help), about 8 s a point, so the sweep alone would have taken 16 minutes a run. It was dropped for the servo at ref_in (Design failures, "Integrator read at the wrong common mode"). A DC sweep of the DAC bench's 1024 words instead of its operating points fell back to gmin stepping at every point at ff_cold_high too, and was not kept.
+
 ## Deck windows and time steps
 
 These changes shorten the whole-circuit decks for CI's time; each was checked against the figures of the clean-clone CI run of dc7c74b at the same corner and seed.

@@ -118,7 +118,7 @@ The −41 uV was therefore the two transconductors' unequal gain on that netlist
 
 ### Function bench with the logic setting the DAC
 
-The function bench writes the DAC's word over SPI in d_cosim and cancels +10 mV (code 63, sign 0) in CI. The opposite imbalance was run once by hand, `signoff sim signoff/novrip.toml fn --corner tt --samples 0 --at offset_mv=-10` (working tree of 2026-12-22, netlist of commit 47aa7f1, extracted transconductor, 2.8 min). The frame then sets the sign bit (word 4088), and the function error is 0.330% with the output common mode 2.47 mV under vdd/2, the same as for +10 mV to the last printed digit because the nominal draw is symmetric. The function_dac_word row expects the +10 mV word, so it reads as missed on that run by design.
+The function bench writes the DAC's word over SPI in d_cosim and cancels +10 mV (code 63, sign 0) in CI. The opposite imbalance was run once by hand, `signoff sim signoff/novrip.toml fn --corner tt --samples 0 --at offset_mv=-10 --out build/runs/fn_negative` on commit 913cb34 (extracted transconductor). The frame then sets the sign bit (word 4088), and the function error is 0.3302% against 0.3307% for +10 mV in the CI run, with the same delay (5.14 us), fitted gain (39.98 dB) and output common mode (2.46 mV under vdd/2), because the nominal draw is symmetric. The function_dac_word row expects the +10 mV word, so it reads as missed on that run by design.
 
 ## DR9: summing nodes started 0.3 V off
 
@@ -275,6 +275,8 @@ The DAC logic bench (`signoff sim signoff/novrip.toml dac_logic --corner C --sam
 
 ## CI time
 
+`.ci/run` on a clean clone of commit 913cb34 (an empty HOME, CI=true, no standard input, a read-only copy of the shared folder beside it) exited 0 in 65 min 20 s of wall time and 436 min of CPU on this machine's 8 cores: 371 measurement tests with 4 listed misses, `signoff run signoff/novrip.toml` (SIGNOFF OPEN, 38 of 40 rows, the two unmet ones in the pending list; spec check 3552 s, faults 311 s) and `signoff run signoff/transconductor.toml` (SIGNOFF PASS). That is past the 40 minutes that CI aims at. The landing run of the commit before these changes took 6241 s, and the clean-clone run of dc7c74b 94 min of wall time and 675 CPU-min. The changes between them are in Bench and measurement repairs, "Deck windows and time steps": a chop run took about 6 CPU-min against 8.4, a function run at ss_hot_low 5.4 against 7.9, a PSRR run 5.4 to 10.1 against 9.0 to 14.2, a model run 7.5 against 10.5, and the 1 us ramp's start-up run 1.3 to 2.4 against 5.2 to 8.9. Read from the run folders' times, the novrip run's 427 CPU-min split into 175 for 30 chop runs, 71 for 12 function runs, 68 for 9 model runs, 70 for 12 start-up and 6 PSRR runs, and 43 for the rest. The rows of the specification, at its three corners and our three crossings, take about 296 of them, about 41 minutes at this run's parallelism of 7.2, and the rows of our own about 131.
+
 `.ci/run` on a clean clone of commit a877be5, started the same way, passed in 29 min 49 s of wall time and 193 min of CPU, with the same results table and the same verdicts as the run of 7588a69 below. The difference of 53 CPU minutes between the two runs of the same benches is this machine's own spread, so the CI's cost is best read as 190 to 250 CPU minutes, about the plan's 200. On a 2-core machine that is 95 to 125 minutes, an estimate that was not run.
 
 `.ci/run` on a clean clone of commit 7588a69 (an empty HOME, CI=true, no standard input, a read-only copy of the shared folder beside it) passed in 37 min 10 s of wall time and 246 min of CPU on this machine's 8 cores: 275 measurement tests and one expected failure, `signoff run signoff/novrip.toml` (SIGNOFF PASS, 36 rows and 3 planted faults) and `signoff run signoff/transconductor.toml` (SIGNOFF PASS). That is 7 minutes past the 30 minutes that CI aims at and 46 minutes past the plan's 200 CPU minutes. Against the run of c19490d below, the function runs cost about 60% more each with the DAC acting (11 runs), and the model bench (9 runs and 9 more for its fault), the DAC bench (5 runs) and the logic's bench and flow are new. On a 2-core machine it would take about two hours, an estimate from the CPU time that was not run.
@@ -307,6 +309,17 @@ The model_ripple row (at most 20%) is met at every point, at most 9.36% at slow_
 
 `tests/test_model_records.py` judges the model on these nine records without a simulation: the held row at every record, the summing term where Vos_int alone misses (slow_cold sample 1: 242% high without it, 5.8% with it), and a factor of two in Vos_int, gm2, β or Cm at the three records that meet the running row. Each of these is caught but twice Cm, which halves x from about 0.9 and moves k, and the ripple with it, by only 17 to 19%; that case, the running row at every record, and the check that L leaves under 5% of the held ripple (8 to 15% at sample 2 of each corner, where Ios is largest) stand as listed misses. L is 88 to 94 dB over the nine records. The model's time constant τ is 16.2 to 16.6 us at tt, where the plan asks for at most 40 us, and the chop records do not settle with it. On the first circuit's records (commit 6e567d8), at the largest held ripple (tt seed 8) the envelope of the input-referred ripple fell from 1164 to 99 uV between 20 and 80 us after power-up, an e-folding time of 24 us, and then followed a slower tail, whose e-folding time grew from 90 us to over 300 us and which the model does not carry. That tail sets the chop bench's settling. The tests therefore only check that no record settles sooner than τ·ln(held ripple/2 uV) allows, with the match within a third as a listed miss. See Design failures, "Ripple loop slower than its time constant".
 
+## Ripple-loop gain through the model
+
+With L at 88 to 94 dB the held ripple over L is under a tenth of a microvolt and cannot show beside the integrator's term. `make gm5_cut` runs the model bench at tt, samples 1 and 2, on a copy of the tracked files (netlists, decks and model as in commit 913cb34) with `tests/cases/runs/gm5_cut.patch`, which makes Gm5's degeneration 40 times longer. gm5 fell from 8.42 to 0.360 uS (sample 1), L from 91.8 to 64.4 dB, and τ from 16 to 379 us. The parameters and the model's ripple come from the model, the ripples marked transistor from the bench's transients:
+
+| Sample | L (dB) | Model held ripple over L (uV) | Model integrator term (uV) | Model running ripple (uV) | Transistor running ripple (uV) | Same sample, drawn Gm5 (uV) | Transistor settling (ms) |
+|---|---|---|---|---|---|---|---|
+| 1 | 64.4 | 0.082 | 0.269 | 0.352 | 6.45 | 0.357 | 1.22 |
+| 2 | 64.2 | 0.94 | 0.344 | 1.28 | 0.759 | 0.417 | 0.46 |
+
+At sample 2 the transistors' ripple rose by 0.34 uV with L, and the model's held-ripple term, added at its worst phase to the integrator's, rose by 0.94 uV, so the model reads 68% high there: either the two terms do not add at their worst phase, as the model adds them, or the held ripple over L is read too large; this run does not tell which. At sample 1 the running transient had not settled by its window (1.22 ms against the window's start at 1.2 ms, with τ at 379 us), so its 6.45 uV is the loop still settling and says nothing of L. The held ripple with the loop held was met within 0.9% at both samples, as with the drawn Gm5.
+
 ## Model offset and ripple over 1000 seeds
 
 `make model_spread` runs the model bench over 10 seeds at each corner and then `python3 -m model.spread --count 1000` over the three run folders. The spreads are those of the model bench's own runs: the sigma about zero of the chopped offset current, of the unchopped offset current (the mean of the two phases) and of Vos_int, each drawn from a normal distribution with a fixed generator seed, with every other parameter at its mean over the runs. The simulations were run as `signoff sim signoff/novrip.toml model --corner C --samples 10 -j 2` on the working tree of 2026-12-22, the command that the target runs, and the table was printed by the target's second step over those folders. All figures come from the model.
@@ -336,35 +349,36 @@ At every supply and gain the signed transfer is monotonic, the two signs are exa
 
 ## Circuit fault through the model
 
-`tests/faults/r1_nine_units.patch` gives R1 a ninth unit in parallel beside its branch of one and a nineteenth unit, the count that the divider would need without the DAC. On a copy of the working tree of 2026-12-22 with the patch applied (`build/work/model/fault`), `signoff sim signoff/novrip.toml model --corner C --samples 3 -j 2` failed the model_gain row at all nine points and met model_ripple.
+`tests/faults/r1_nine_units.patch` gives R1 a ninth unit in parallel beside its branch of one and a nineteenth unit, the count that the divider would need without the DAC. On a copy of the tracked files with the patch applied (`build/runs/r1_fault`; netlists, decks and model as in commit 913cb34), `signoff sim signoff/novrip.toml model_gain --corner tt,slow_cold,fast_hot --samples 3` failed the model_gain row at all nine points; the nominal figures are the clean-clone CI run's of the same commit. All figures come from the model on the schematic with the extracted transconductor.
 
-| Corner | Model gain, nominal (dB) | Model gain, faulted (dB) | β faulted |
-|---|---|---|---|
-| tt | 39.89 to 40.01 | 40.80 to 40.92 | 0.00901 to 0.00902 |
-| slow_cold | 39.86 to 40.02 | 40.77 to 40.92 | |
-| fast_hot | 39.91 to 40.01 | 40.82 to 40.91 | |
+| Corner | Model gain, nominal (dB) | Model gain, faulted (dB) | β nominal | β faulted |
+|---|---|---|---|---|
+| tt | 40.00 to 40.02 | 40.91 to 40.92 | 0.00999 to 0.01000 | 0.00900 to 0.00901 |
+| slow_cold | 40.00 to 40.02 | 40.90 to 40.92 | 0.00999 to 0.01000 | 0.00900 to 0.00901 |
+| fast_hot | 40.00 to 40.01 | 40.91 | 0.00999 to 0.01000 | 0.00900 to 0.00901 |
 
-The model figures that move are β (0.01001 to 0.00902 at tt sample 1), the gain, x (0.898 to 0.809) and with it k and the held ripple (238.3 to 219.9 uV), which the transistors follow (241.2 to 222.7 uV), so model_ripple stays met. In the clean-clone CI run of commit 7588a69, `signoff run`'s fault check caught it through model_gain, at 40.77 to 40.92 dB over the nine points.
+In the same CI run `signoff run`'s fault check caught it through model_gain, at 40.90 to 40.92 dB over the nine points. The model bench's ripple rows are not run by this fault, because model_gain is a bench of its own.
 
 ## Function bench with the configuration logic
 
-The function bench runs novrip_control in ngspice's d_cosim (Icarus, built by `make rtl` into build/rtl/). The bench acts as the chip's SPI master at 10 MHz and writes one frame, 0xDF8, at 120 us. That frame keeps the ripple loop on and sets the DAC to code 63, gain 0 and sign 0, which cancels the bridge's +10 mV imbalance at 1.8 V (each bridge resistor is 0.56% off 5 kOhm, so the imbalance follows the supply). The full-scale 1 kHz signal starts at 0.5 ms and the window runs from 1 to 2 ms. Each corner was run once on the schematic, working tree of 2026-12-22, with `signoff sim signoff/novrip.toml fn --corner C --samples 0 --out build/work/fn/final_C`:
+The function bench runs novrip_control in ngspice's d_cosim (Icarus, built by `make rtl` into build/rtl/). The bench acts as the chip's SPI master at 10 MHz and writes one frame, 0xDF8, at 120 us. That frame keeps the ripple loop on and sets the DAC to code 63, gain 0 and sign 0, which cancels the bridge's +10 mV imbalance at 1.8 V (each bridge resistor is 0.56% off 5 kOhm, so the imbalance follows the supply). The full-scale 1 kHz signal starts at 0.3 ms and the window runs from 0.6 to 1.6 ms. Each corner ran once on the schematic, with the extracted transconductor, in the clean-clone CI run of commit 913cb34 (the function rows at the nominal draw; `signoff sim signoff/novrip.toml fn --corner C --samples 0` runs the same deck):
 
-| corner | error | delay | output common mode less vdd/2 | word on the pins | CPU |
+| corner | error | delay | gain fitted to the signal | output common mode less vdd/2 | word on the pins |
 |---|---|---|---|---|---|
-| tt | 0.330% | 5.15 us | −2.47 mV | 0xDF8 | 245 s |
-| slow_cold | 0.397% | 7.13 us | +0.30 mV | 0xDF8 | 208 s |
-| fast_hot | 0.409% | 3.90 us | −5.08 mV | 0xDF8 | 158 s |
-| ss_hot_low | 0.708% | 3.88 us | −0.74 mV | 0xDF8 | 148 s |
-| ff_cold_high | 0.348% | 6.96 us | −4.23 mV | 0xDF8 | 249 s |
+| tt | 0.331% | 5.14 us | 39.98 dB | −2.46 mV | 0xDF8 |
+| slow_cold | 0.397% | 7.11 us | 39.97 dB | +0.30 mV | 0xDF8 |
+| fast_hot | 0.410% | 3.89 us | 39.99 dB | −5.07 mV | 0xDF8 |
+| ss_hot_low | 0.707% | 3.87 us | 39.95 dB | −0.74 mV | 0xDF8 |
+| ff_cold_high | 0.349% | 6.95 us | 39.98 dB | −4.21 mV | 0xDF8 |
+| fs_hot_low | 1.365% | 3.94 us | 39.89 dB | −3.62 mV | 0xDF8 |
 
-The bench at commit d77ec5b (balanced bridge, DAC pins tied) read 0.280% at tt and took 150 s of CPU, against 245 s now. The first 30 us cost the same in both (4.7 s), so the extra time comes after the frame, with the DAC on and 10 mV at the input. The CPU figures are ngspice's own count, two runs at a time beside other jobs, so they spread by some tens of seconds.
+Over six seeds at ss_hot_low the same run read an error of 0.70 to 1.20%, a fitted gain of 39.90 to 39.97 dB (gain_ss_hot_low) and a common mode of −3.35 to +1.27 mV (function_common_mode_ss_hot_low). The bench at commit d77ec5b (balanced bridge, DAC pins tied) read 0.280% at tt; with the DAC on and 10 mV at the input the runs cost more after the frame.
 
 The opposite imbalance (−10 mV, sign bit set, `--at offset_mv=-10`) gets no row. It would cost one more whole-circuit run in CI, and the sign is already shown at every corner by the DAC bench (both signs' full scale and monotonic steps) and by the DAC logic bench (every sign leg).
 
 ## Offset DAC with the feedback network
 
-The DAC bench holds outp and outn at vdd/2 and reads v(fbp) − v(fbn), the correction at the input, for all 1024 input words (`signoff sim signoff/novrip.toml dac --corner C --samples 0`, schematic, working tree of 2026-12-22, about 23 s each):
+The DAC bench holds outp and outn at vdd/2 and reads v(fbp) − v(fbn), the correction at the input, for all 1024 input words (`signoff sim signoff/novrip.toml dac --corner C --samples 0`, schematic; figures from the clean-clone CI run of commit 913cb34, nominal draw):
 
 | corner | zero (code 0 or dac_en low) | non-monotonic steps | full scale, worst of 4 gains and 2 signs |
 |---|---|---|---|
@@ -373,3 +387,6 @@ The DAC bench holds outp and outn at vdd/2 and reads v(fbp) − v(fbn), the corr
 | fast_hot | 0.31 uV | 0 | −0.177% |
 | ss_hot_low | 0.18 uV | 0 | −0.204% |
 | ff_cold_high | 0.04 uV | 0 | −0.070% |
+| fs_hot_low | 0.18 uV | 0 | −0.194% |
+
+Over six seeds at each of the six corners the dac_zero row read 0.014 to 0.85 uV (fast_hot sample 5) in the same run, against its 2 uV.
