@@ -81,12 +81,20 @@ def run_cells(folder):
         raise MeasureError(f"cannot read the run's netlist {path}: {error}") from error
     if not re.search(r"(?m)^\.subckt ", text):
         raise MeasureError(f"{path}: no subcircuit")
-    return {name: bool(extracted) for name, extracted in re.findall(r"(?m)^\* (\w+)(, extracted by \S+)?$", text)}
+    # a heading is the comment line just above a cell's first .subckt, so a one-word comment
+    # inside a cell's body is no cell
+    headings = re.findall(r"(?m)^\* (\w+)(, extracted by \S+)?\n\.subckt ", text)
+    return {name: bool(extracted) for name, extracted in headings}
+
+
+def extracted_of(cells):
+    """The names that a run_cells table marks extracted."""
+    return {name for name, extracted in cells.items() if extracted}
 
 
 def extracted_cells(folder):
     """Cells that one run simulated as extracted, as the run's own netlist heads them."""
-    return {name for name, extracted in run_cells(folder).items() if extracted}
+    return extracted_of(run_cells(folder))
 
 
 def run_folder(spec_dir, bench, where):
@@ -113,7 +121,7 @@ def row_source(spec, values, spec_dir, drawn):
     for _, _, _, where in values:
         folder = run_folder(spec_dir, bench, where)
         cells = run_cells(folder)
-        extracted = {name for name, is_extracted in cells.items() if is_extracted}
+        extracted = extracted_of(cells)
         expected = drawn & set(cells)
         if extracted != expected:
             raise MeasureError(

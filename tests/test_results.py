@@ -182,13 +182,14 @@ def test_a_missing_or_empty_run_netlist_is_refused(tmp_path):
         row_source(CHOP_OFFSET, values, tmp_path, {"transconductor"})
 
 
-BLOCKS = "* The cells of bench integrator\n* bias\n.subckt bias a\n.ends\n* ripple_loop\n.subckt ripple_loop a\n.ends\n"
+BLOCKS = "* The cells of bench integrator\n* bias\n.subckt bias a\n* transconductor\nr1 a 0 1k\n.ends\n* ripple_loop\n.subckt ripple_loop a\n.ends\n"
 
 
 def test_a_bench_without_the_drawn_cell_is_schematic_alone(tmp_path):
     integrator = {"name": "integrator_gain", "figure": "integrator.gain_db", "min": 72}
     write_run(tmp_path, "integrator", "tt_sample_1", BLOCKS)
     values = [("tt", 80.0, "schematic", "tt sample 1")]
+    # a one-word comment inside a body is no cell heading
     assert row_source(integrator, values, tmp_path, {"transconductor"}) == "schematic"
     # the same row with one run that draws the transconductor is refused, in either order
     write_run(tmp_path, "integrator", "tt_sample_2", EXTRACTED)
