@@ -369,3 +369,8 @@ The landing run after DR41 to DR55 took 104 minutes, and the model's rows did no
      - minor
      - ``make gm5_cut`` runs the model bench on a copy whose Gm5 degeneration is 40 times longer.
      - Recorded runs, "Ripple-loop gain through the model": with gm5 cut 23 times (L 64 dB) the transistors' running ripple at tt sample 2 rose by 0.34 uV and the model's by 0.94 uV (68% high); at sample 1 the run had not settled by its window
+   * - DR60
+     - The settling margin was stated without saying that its final values come from 1.2 to 1.4 ms, where the ripple loop still settles.
+     - minor
+     - The datasheet and README now say so.
+     - Datasheet, settling row

@@ -21,7 +21,7 @@ ENTRIES = (
     ("Closed-loop gain", ("gain", "gain_fast_hot_low", "gain_ss_hot_low"), "three corners and two crossings, 6 seeds each; at ss_hot_low fitted to the function bench's signal", "dB", WHOLE),
     ("Residual input offset, magnitude", ("offset", "offset_fast_hot_low"), "three corners and fast_hot at 1.6 V, 6 seeds each, no trim", "uV", WHOLE),
     ("Output ripple at 50 kHz, input-referred", ("ripple", "ripple_fast_hot_low"), "ripple loop on, three corners and fast_hot at 1.6 V, 6 seeds each", "uV", WHOLE),
-    ("Offset and ripple settling", ("settling",), "to within 2 uV, from power-up, three corners, 6 seeds each", "ms", WHOLE),
+    ("Offset and ripple settling", ("settling",), "to within 2 uV of the values over 1.2 to 1.4 ms, where the ripple loop still settles, from power-up, three corners, 6 seeds each", "ms", WHOLE),
     ("Input noise at 1 kHz (estimate)", ("noise",), "125 C, 1.2 × thermal floor of .noise", "nV/rtHz", WHOLE),
     ("Function error", ("function", "function_ss_hot_low"), "±10 mV at 1 kHz on +10 mV cancelled by the DAC, delay removed", "%", WHOLE),
     ("Main loop phase margin", ("phase_margin",), "choppers held in either phase", "deg", WHOLE),

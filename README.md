@@ -66,7 +66,7 @@ The table comes from the whole run `signoff run signoff/novrip.toml` of commit 9
 
 The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.6 V, −40 C, high R and C) and fast_hot (ff, 2.0 V, 125 C, low R and C), with three crossings of the ranges kept as corners of our own: ss_hot_low (ss, 1.6 V, 125 C, low R and C), ff_cold_high (ff, 2.0 V, −40 C, high R and C) and fs_hot_low (fs, 1.6 V, 125 C, low R and C). The rows named fast_hot_low run at fast_hot with the supply at 1.6 V, and the gap rows with the chopping phases 200 ns apart instead of 50 ns. The noise figure is an estimate: 1.2 times the thermal floor at 1 kHz of .noise with the choppers held, taken from the devices' thermal terms, because ngspice has no periodic noise analysis and its devices are silent in transients.
 
-Every row of the circuit is met at every corner over its seeds. The thinnest margins are the noise at slow_cold, 125 C (41.4 nV/rtHz against 45), the start-up at slow_cold on the 1 us ramp (87.1 us against 100), the settling at slow_cold (0.72 ms against 1), the local loops at slow_cold (50.6 degrees against 45), the integrator's gain at fs_hot_low (74.7 dB against 72) and the routed logic's hold slack at the fast corner (0.10 ns). The model matches the transistors' ripple with the ripple loop held within 9.4% (slow_cold, sample 2) against 20%. Two rows of the model are not met and stand in the pending list: with the loop running it reads the ripple within 20% at three of its nine points and up to 282% off at the others (model_ripple_running), and its ripple decay, τ·ln(held ripple/2 uV), is 0.10 to 0.53 of the transistors' settling at the same seed (model_settling, a row of our own). The three planted faults of this configuration are caught: a falling-edge receive register by logic_bench (40,630 failures), a tenfold output load by supply_current (556 uA) and a ninth R1 unit by the model's gain (40.90 to 40.92 dB). The long mismatch sweep of an earlier netlist, 30 seeds at tt and 10 at each of slow_cold and fast_hot, met every row it judges at every seed; it and the other runs outside CI are in the Recorded runs document under `doc/`.
+Every row of the circuit is met at every corner over its seeds. The thinnest margins are the noise at slow_cold, 125 C (41.4 nV/rtHz against 45), the start-up at slow_cold on the 1 us ramp (87.1 us against 100), the settling at slow_cold (0.72 ms against 1, judged against the 1.2 to 1.4 ms window, while the ripple loop still settles), the local loops at slow_cold (50.6 degrees against 45), the integrator's gain at fs_hot_low (74.7 dB against 72) and the routed logic's hold slack at the fast corner (0.10 ns). The model matches the transistors' ripple with the ripple loop held within 9.4% (slow_cold, sample 2) against 20%. Two rows of the model are not met and stand in the pending list: with the loop running it reads the ripple within 20% at three of its nine points and up to 282% off at the others (model_ripple_running), and its ripple decay, τ·ln(held ripple/2 uV), is 0.10 to 0.53 of the transistors' settling at the same seed (model_settling, a row of our own). The three planted faults of this configuration are caught: a falling-edge receive register by logic_bench (40,630 failures), a tenfold output load by supply_current (556 uA) and a ninth R1 unit by the model's gain (40.90 to 40.92 dB). The long mismatch sweep of an earlier netlist, 30 seeds at tt and 10 at each of slow_cold and fast_hot, met every row it judges at every seed; it and the other runs outside CI are in the Recorded runs document under `doc/`.
 
 The transconductor alone passes its own sign-off, `signoff run signoff/transconductor.toml`: DRC clean in KLayout's and Magic's rules, LVS matched (19 devices), its matching rows met from its own layout (every centroid 0 um apart, no bare finger, gates within 0.024%), its layout faults caught, and the noise row on the extracted netlist at 26.6 to 32.6 nV/rtHz at 125 C, against 45 (the same CI run).
 
